@@ -1,0 +1,47 @@
+# Build, check and sign off the armgyrator blocks
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+PYTHON_EXE ?= python3
+ARMGYRATOR = $(PYTHON) -m armgyrator
+INSTALLED = $(VENV)/installed
+CELLS = gyrator
+
+.PHONY: all setup netlist build-netlist layout check-guard signoff faults test clean
+
+all: build-netlist layout
+
+# Python environment from the pinned requirements
+setup: $(INSTALLED)
+
+$(INSTALLED): requirements.txt pyproject.toml
+	rm -rf $(VENV)
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	$(VENV)/bin/python -m pip install --quiet --no-deps --editable .
+	touch $@
+
+# Committed schematic netlists
+netlist: $(INSTALLED)
+	for cell in $(CELLS); do $(ARMGYRATOR) netlist $$cell || exit 1; done
+
+# Fresh copies for the [[rebuilt]] comparison
+build-netlist: $(INSTALLED)
+	for cell in $(CELLS); do $(ARMGYRATOR) netlist $$cell --into build/netlist || exit 1; done
+
+layout: $(INSTALLED)
+	for cell in $(CELLS); do $(ARMGYRATOR) layout $$cell || exit 1; done
+
+check-guard: layout
+	$(PYTHON_EXE) armgyrator/checks/guard_ring.py build/gds/gyrator.gds
+
+signoff: all
+	signoff run signoff/bpf.toml
+
+faults: all
+	signoff run signoff/bpf.toml --only faults
+
+test: $(INSTALLED)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

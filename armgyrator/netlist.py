@@ -1,0 +1,54 @@
+"""Schematic netlists rendered from the design files."""
+
+import os
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+from . import design
+
+
+def _um(value):
+    return f"{round(value, 6):.12g}u"
+
+
+def _environment():
+    env = jinja2.Environment(
+        loader=jinja2.PackageLoader("armgyrator", "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    env.filters["um"] = _um
+    return env
+
+
+def render(cell, root="."):
+    sizes = design.load(cell, root)
+    template = _environment().get_template(f"{cell}.spice.j2")
+    return template.render(**sizes)
+
+
+def write_atomic(path, text):
+    """Write text to path through a temporary file in the same folder."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        # mkstemp creates the file for its owner only; give it the usual mode
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def write(cell, root=".", into="netlist"):
+    text = render(cell, root)
+    path = Path(root) / into / f"{cell}.spice"
+    write_atomic(path, text)
+    return path

@@ -1,0 +1,161 @@
+Design review
+=============
+
+This table carries each finding of the design review of the filter plan,
+with the failing case that the reviewers showed, its severity, the fix or
+the reason for none, and what covers it in this project. Where the cover is
+a bench or a part that is not built yet, the row names that part, and the
+open item stays on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With M2's drain and M1's load on ``vdd``, ripple reaches ``n3``
+       through Cgd2 and the gyrator multiplies it into the tank. The test
+       circuit gave -2 to -11 dB of supply rejection at fc.
+     - fatal
+     - M2's drain and M1's load run from a local rail ``vddf`` behind a
+       series rppd and a damped MOS decap with an RC of at least 2.7 ns.
+       The gyrator cell already brings ``vddf`` out as its own port.
+     - Today, LVS of the gyrator in ``signoff run signoff/bpf.toml`` holds
+       ``vddf`` apart from every other net. The psrr bench and spec
+       ``psrr_fc`` come with the rail and the sizer.
+   * - R2
+     - With a fixed Rf, g left its window over temperature (-0.013 at 0 C,
+       +0.059 at 85 C) and moved 0.10 across the code span.
+     - fatal
+     - Rf and Rx become switched rppd ladders with a trim table chosen at
+       27 C and held over temperature. The drift of g stays within 0.050,
+       or temperature is compensated inside the block.
+     - The sizer's test on g at 0, 27 and 85 C for every code, and spec
+       ``q_loaded`` and ``gain`` through the ac bench. Neither is built.
+   * - R3
+     - 2.3 GHz lies inside a code's -3 dB band only while Q stays below
+       about 15, because a binary bank's top steps are 9 to 11%.
+     - serious
+     - In-band coverage is a sizer constraint, the trim search has a Q
+       ceiling, and the bank weights may be non-binary.
+     - Spec ``inband_1g9`` and ``inband_2g3`` through the ac bench, and the
+       sizer's test on step size. Neither is built.
+   * - R4
+     - A constant-gm bias holds gm, so ff_85c draws 1.27 to 1.45 times the
+       tt current.
+     - serious
+     - The tt 27 C budget is 3.0 mA and the sizer evaluates idd at all six
+       corners.
+     - Spec ``idd`` through the op bench, and the sizer's test. Neither is
+       built.
+   * - R5
+     - The bank's targets were paired with the easy corners. The binding
+       cases need a ratio of 2.7, or 3.3 with fixed capacitance.
+     - serious
+     - The sizer computes coverage at ff and ss along the trim table, with
+       switch off-capacitance as fixed capacitance and switch loss in the
+       g budget.
+     - Spec ``fc_lowest`` at ff and ``fc_highest`` at ss, through the ac
+       bench and the Ca bank, which are not built.
+   * - R6
+     - A power-up Rx code more than four times the chosen one puts poles in
+       the right half-plane.
+     - serious
+     - The power-up state is the most damped one, and the sizer aims for g
+       between +0.005 and +0.029.
+     - Spec ``rhp_poles`` at the chosen and power-up codes, and ``kick``,
+       through the pz and kick benches, which are not built.
+   * - R7
+     - The servo and the Cc path form a second loop with a damping of 0.06
+       when both corners sit near 100 kHz.
+     - serious
+     - The servo obeys wu tau_max <= 1/(K(1+K)) at ss_0c, and the startup
+       bench reads idd after the servo has settled.
+     - Spec ``rhp_poles`` and ``startup``, and the sizer's check at ss_0c.
+       None is built.
+   * - R8
+     - Shorting Rf moves the codes to 4 to 5 GHz with Q near 1, so the
+       band-edge measures fail and the fault run would crash rather than
+       fail a row.
+     - serious
+     - The ac bench sweeps 0.5 to 10 GHz, lists its band-edge measures in
+       ``may_fail`` and prints a failing ``q_loaded`` when no band exists.
+     - Today the LVS half, fault ``rf_short_lvs``, is caught in
+       ``signoff run signoff/bpf.toml``. Fault ``rf_short_q`` comes with the
+       ac bench.
+   * - R9
+     - Eleven benches at six corners with mismatch and faults come to about
+       320 core-minutes, against 120 on a 2-core machine.
+     - serious
+     - CI has a budget of 90 core-minutes and each landing records
+       core-minutes per bench. The trim search bisects.
+     - The CI time in every closing note.
+   * - R10
+     - The noise-figure stretch row read 24 dB in a test circuit.
+     - minor
+     - None. It stays a stretch row, measured, printed and listed unmet.
+     - Spec ``nf`` (stretch) through the noise bench, not built.
+   * - R11
+     - The decap and the 2 nH bond-wire loop resonate near 500 MHz, and
+       moving that resonance out of band is not possible.
+     - minor
+     - The resonance is damped with about 6 Ohm in series with the decap.
+     - Spec ``psrr_lf`` and ``aggressor``, through benches not built.
+
+Second review
+-------------
+
+A second review of the plan raised three cases by reading. Each was held
+against the plan as it stands. Case S1 was shown with a behavioural
+simulation. S2 and S3 concern parts that are not built, so they were
+checked by reading and hand calculation only, and their rules go with those
+parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - g may drift to -0.021 within the allowed 0.050. Driven from 50 Ohm,
+       Rx damps the tank, but with ``in`` open (LNA off) the net loss is
+       negative and the filter oscillates near 2 GHz. The study deck
+       ``doc/studies/open_input.sp`` puts the poles of such a tank at
+       -2.47e8 1/s from 50 Ohm and at +1.32e8 1/s with ``in`` open.
+     - serious
+     - The pz and kick benches run with ``in`` open as well as from
+       50 Ohm. The sizer holds g at or above +0.005 at 0, 27 and 85 C with
+       the trim held, which leaves 0.024 for drift.
+     - The pz and kick benches and the sizer, none built. The rule stands
+       in the pending rows ``bpf:spec:rhp_poles``, ``bpf:spec:kick`` and
+       ``armgyrator:sizer``.
+   * - S2
+     - A deck that searches trim codes at its own supply tests a part
+       retrimmed at 1.08 V. A real part is trimmed once at 1.2 V, and a 5%
+       change in the cancellation moves g by 0.05.
+     - serious
+     - Every deck searches the codes at 1.2 V and 27 C, then applies the
+       corner's supply and temperature with the codes held. Crossings at
+       1.32 V are added for Q, gain and poles.
+     - The benches and the crossings, not built. The rule stands in the
+       pending rows ``bpf:spec:q_loaded`` and ``armgyrator:crossings``.
+   * - S3
+     - A 1 us ramp pushes about 1.2 uA through each picofarad between
+       ``vdd`` and the bias nodes, enough to start a constant-gm cell whose
+       start-up circuit is too weak. A 10 ms ramp gives 0.12 nA.
+     - serious
+     - The startup bench also ramps in 10 ms at every corner and prints the
+       ``idd_ratio`` furthest from 1.
+     - The startup bench and the bias cell, not built. The rule stands in
+       the pending row ``bpf:spec:startup``.

@@ -1,0 +1,32 @@
+"""Shared fixtures for running the armgyrator command in a scratch folder."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def armgyrator():
+    """Run the installed console command in a folder and return the finished process."""
+    command = Path(sys.executable).with_name("armgyrator")
+    assert command.is_file(), f"armgyrator is not installed next to {sys.executable}"
+
+    def run(*arguments, cwd):
+        return subprocess.run([str(command), *arguments], cwd=cwd, capture_output=True,
+                              text=True, timeout=300, stdin=subprocess.DEVNULL)
+
+    return run
+
+
+@pytest.fixture
+def workspace(tmp_path):
+    """A scratch project folder holding only a copy of design/."""
+    root = tmp_path / "work"
+    root.mkdir()
+    shutil.copytree(REPOSITORY / "design", root / "design")
+    return root

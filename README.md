@@ -1,0 +1,56 @@
+# armgyrator
+
+armgyrator is a Python sizing tool for inductorless RF filters on IHP SG13G2
+1.2 V CMOS. It follows the active inductor and the tunable second-order
+bandpass filter of 'Frequency-Tunable Bandpass Filter Design Using Active
+Inductor' (sections 2 and 3). It writes the netlists and the layout of the
+filter block `bpf`, and signs the block off with `signoff` after extraction.
+
+The first cell built is the gyrator, the filter's active inductor, with
+starting sizes (see `doc/gyrator.rst`). The device tables, the paper's
+equations, the nodal model, the sizer, the rest of the filter and the LNA
+come next. `signoff/pending` lists every item that is not built or not met.
+
+## Use
+
+On a fresh machine with the tools below, from a clone of this repository:
+
+    make signoff    # installs the Python packages, builds every netlist and layout, runs signoff
+    make test       # installs the Python packages and runs the tests
+
+CI runs `.ci/run`, which does both from a clean build and prints
+`signoff/pending`.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, spec rows and planted faults |
+| IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | models, Magic generators and DRC deck |
+| Magic | draws the layouts from the generated Tcl |
+| ngspice 45 | simulations |
+| KLayout Python as `$PYTHON_EXE` | the EXTBlock pass and the guard-ring check |
+| Python 3.11 and make | the package, its tests and the build |
+
+The Python packages are pinned in `requirements.txt` and installed into
+`.venv` by the Makefile.
+
+## Sign-off
+
+`signoff run signoff/bpf.toml` judges what the build has made. Only its last
+line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending` with its reason, and the block is not
+signed off. The specification is the locked `signoff/bpf.limits.toml`, which
+the project never edits.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `armgyrator netlist CELL [--into DIR]` | `netlist/CELL.spice` from `design/CELL.json` |
+| `armgyrator layout CELL` | `build/layout/CELL.tcl` and `build/gds/CELL.gds` |
+| `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
+| `make faults` | runs the planted faults through `signoff` |
+
+Committed netlists are generated files. Edit the design file and run
+`make netlist`, never the netlist itself.
