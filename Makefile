@@ -5,8 +5,9 @@ PYTHON_EXE ?= python3
 ARMGYRATOR = $(PYTHON) -m armgyrator
 INSTALLED = $(VENV)/installed
 CELLS = gyrator
+JOBS ?= 2
 
-.PHONY: all setup netlist build-netlist layout check-guard signoff faults test clean
+.PHONY: all setup netlist build-netlist layout tables check-tables check-guard signoff faults test clean
 
 all: build-netlist layout
 
@@ -30,6 +31,13 @@ build-netlist: $(INSTALLED)
 
 layout: $(INSTALLED)
 	for cell in $(CELLS); do $(ARMGYRATOR) layout $$cell || exit 1; done
+
+# Committed device tables and their second simulation
+tables: $(INSTALLED)
+	$(ARMGYRATOR) tables -j $(JOBS)
+
+check-tables: $(INSTALLED)
+	$(ARMGYRATOR) tables --check -j $(JOBS)
 
 check-guard: layout
 	$(PYTHON_EXE) armgyrator/checks/guard_ring.py build/gds/gyrator.gds

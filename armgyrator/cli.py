@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, layout, netlist
+from . import design, kit, layout, netlist, paper_study, spice, tables
 
 
 def _netlist(args):
@@ -14,6 +14,23 @@ def _netlist(args):
 def _layout(args):
     path = layout.run(args.cell)
     print(f"wrote build/layout/{args.cell}.tcl and {path}")
+
+
+def _tables(args):
+    if args.check:
+        failures = tables.check(folder=args.into or tables.DEFAULT_FOLDER, jobs=args.jobs)
+        if failures:
+            raise tables.TableError(f"{len(failures)} quantities lie more than "
+                                    f"{tables.CHECK_LIMIT_PCT:g}% from the .op, first {failures[0]}")
+        print(f"tables check: every point agrees within {tables.CHECK_LIMIT_PCT:g}%")
+        return
+    paths, wall, core_minutes = tables.build(args.corner, jobs=args.jobs, into=args.into, kit_name=args.kit)
+    print(f"wrote {' and '.join(str(path) for path in paths)}")
+    print(f"tables: {wall:.1f} s wall, {core_minutes:.2f} core-minutes")
+
+
+def _paper(args):
+    paper_study.print_comparison()
 
 
 def parser():
@@ -29,6 +46,20 @@ def parser():
     command = commands.add_parser("layout", help="write build/layout/CELL.tcl and build/gds/CELL.gds")
     command.add_argument("cell")
     command.set_defaults(run=_layout)
+
+    command = commands.add_parser("tables", help="characterise the lv transistors into tables/DEVICE.npz")
+    command.add_argument("-j", "--jobs", type=int, default=1, metavar="N",
+                         help="corners run in parallel, one ngspice thread each (default 1)")
+    command.add_argument("--corner", action="append", metavar="NAME",
+                         help="a corner to build, repeatable (default every corner); a subset needs --into")
+    command.add_argument("--kit", default=kit.KIT, help=f"process kit (only {kit.KIT})")
+    command.add_argument("--into", metavar="DIR", help="folder for the tables (default tables)")
+    command.add_argument("--check", action="store_true",
+                         help="compare the tables with a separate .op at one point a device and corner")
+    command.set_defaults(run=_tables)
+
+    command = commands.add_parser("paper", help="print the paper's figures as recomputed from its own numbers")
+    command.set_defaults(run=_paper)
     return top
 
 
@@ -36,7 +67,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, kit.KitError, layout.LayoutError) as err:
+    except (design.DesignError, kit.KitError, layout.LayoutError, spice.SpiceError,
+            tables.TableError) as err:
         print(f"armgyrator {args.command}: {err}", file=sys.stderr)
         return 1
     return 0

@@ -159,3 +159,134 @@ parts.
        ``idd_ratio`` furthest from 1.
      - The startup bench and the bias cell, not built. The rule stands in
        the pending row ``bpf:spec:startup``.
+
+Later findings
+--------------
+
+The study of the gyrator's starting sizes added R12. This project shows
+part of it today, because ``doc/gyrator.rst`` reports the same shortfall
+from ``doc/studies/run gyrator_start.sp`` and leaves the sizes to the
+sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - At ss and 0 C the starting sizes (W1 of 80 um and W2 of 160 um at
+       0.9 mA and 1.7 mA) put ``n3`` at 1.21 V, above the 1.15 V that the
+       servo can reach.
+     - serious
+     - The sizer checks the stack at every corner and crossing, and M1 and
+       M2 move towards weak inversion. At four times the starting widths
+       the stack is 0.98 V at ss and 0 C.
+     - Partly shown. The study deck puts ``n3`` at 1.215 V at ss, 0 C with
+       wcs passives. The headroom test comes with the sizer, which is not
+       built and stays open in the pending row ``armgyrator:sizer``.
+
+Review of the changed plan
+--------------------------
+
+A further reading of the changed plan looked for failures at limits, at
+errors and at mode changes, and found R13 to R19. Its cases rest on short
+ngspice decks on the kit's models, and those decks are not part of this
+repository. Every one of these findings concerns a part or a bench that is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - A deck at 85 C and 1.08 V sets ``option temp=27`` and 1.2 V for its
+       trim search, then changes a code with ``alterparam`` and ``reset``.
+       The next analysis runs at 85 C and 1.08 V, so every code after the
+       first is searched at the corner, and signoff accepts the two
+       temperatures without a word.
+     - serious
+     - The search changes codes with ``alter`` on the code sources and
+       never resets, or it sets 27 C and 1.2 V again after each reset.
+       Each search prints the temperature and supply it ran at, and a row
+       of our own holds them.
+     - The ac bench and its trim search, not built. The rule and the fault
+       ``trim_reset``, a reset planted in a copy of the deck, stand in the
+       pending row ``bpf:spec:q_loaded``.
+   * - R14
+     - The window of 0.024 leaves no room for the ladder steps. An Rf step
+       worth 0.004 in g, a trim landing 0.002 high and a drift of +0.024
+       take g to 0.031 at tt_85c, where no Rx code gives both Q of 10 and
+       3 dB of gain. A trim landing 0.002 low leaves g at 0.003 at 0 C.
+     - serious
+     - The sizer splits the window. Drift over temperature and supply gets
+       at most 0.012, one Rf step at most 0.004 and one Rx step at most 3%,
+       and the rest is margin. The search aims g at 27 C where the
+       predicted dg/dT centres it.
+     - The sizer's tests and its check file ``design/bpf.check.csv``,
+       neither built. The window over temperature and supply stands in the
+       pending row ``armgyrator:sizer``.
+   * - R15
+     - A magnitude response cannot tell a damped tank from an oscillating
+       one. At x = 0.07, g = +0.03 and g = -0.17 give the same peak of
+       0.700 and the same bandwidth, yet ``.pz`` places a pole of the
+       second at +6.28e8 1/s. At x = 0.08, g = -0.18 reads Q 10 and
+       -1.9 dB and passes the ac rows, so a bisection on Q can settle there.
+     - serious
+     - The search bisects the Rf code on signed g, taken from Re(Y) at
+       ``out`` with ``in`` open. It then picks the Rx code for Q and gain,
+       and rejects a code whose phase at the peak is near 180 degrees.
+     - The ac bench and its trim search, with a test of the search on the
+       tank at g = -0.17. None is built, and the trim search stays open in
+       the pending row ``bpf:spec:q_loaded``.
+   * - R16
+     - Ladder switches at mid-rail lose their drive. An NMOS of 10 um by
+       0.13 um at 0.6 V rose from 1.02 kohm at 27 C and 1.2 V to 18.8 kohm
+       at ss, 0 C and 1.08 V. On an MSB segment worth 10% of Rf this raises
+       Rf by 5.6% and lowers g by about 0.056 to -0.04, and the tank
+       oscillates with ``in`` open.
+     - serious, fatal at 1.08 V
+     - Both ladders sit at ground potential behind coupling capacitors and
+       are tied to ``vss`` through rhigh, so each NMOS switch sees the full
+       code level and moves by only 14% at ss, 0 C and 1.08 V. The model
+       and the drift budget carry the switch on-resistance over temperature
+       and supply, and the ladders use long rppd segments.
+     - The Rf and Rx ladders, the sizer's check at 0 C and 1.08 V and the
+       crossings, none built. They stay open in the pending rows
+       ``armgyrator:sizer``, which holds g from 1.08 V to 1.32 V, and
+       ``armgyrator:crossings``.
+   * - R17
+     - With ``in`` left floating, ngspice finds a singular matrix at
+       ``in``, gmin and source stepping fail, and the transient operating
+       point leaves a node of 1 Mohm and 10 pF at 0.519 V instead of
+       0.600 V. ``.pz`` also reports a pole at exactly zero, which a count
+       of Re >= 0 takes as unstable.
+     - serious
+     - An open input is 1 Gohm from ``in`` to ``vss``. The pz bench counts
+       only poles with Re > 0 and prints idd and the servo's error in the
+       same run.
+     - The pz and kick benches, not built. Their open-input runs stand in
+       the pending rows ``bpf:spec:rhp_poles`` and ``bpf:spec:kick``.
+   * - R18
+     - With ``in`` open and g = +0.005 at 1.9 GHz the ringing decays with a
+       time constant of 33.5 ns, so kick windows 6 ns apart read a ratio of
+       0.84 on a stable tank.
+     - minor
+     - For the open-input case the kick windows lie at least 30 ns apart.
+     - The kick bench, not built. Its open-input run stands in the pending
+       row ``bpf:spec:kick``.
+   * - R19
+     - An rhigh section for temperature compensation changes its share of
+       Rf by -17% to +14% across the resistor corners.
+     - minor
+     - rsil is the preferred section, with a spread of about 4.5%.
+     - The sizer and the temperature section of Rf, neither built. The
+       sizer stays open in the pending row ``armgyrator:sizer``.

@@ -1,0 +1,119 @@
+"""Batch ngspice runs, one run folder and one thread a run, and strict readers of their output."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+# Log lines that void a run even when ngspice exits with 0
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|could not find a valid modelname|no such vector|"
+                   r"simulation\(s\) aborted|singular matrix|timestep too small|unknown subckt|"
+                   r"vector \S+ is not available",
+                   re.IGNORECASE)
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    """A simulation that failed or printed something that cannot be read."""
+
+
+@dataclass
+class Run:
+    folder: Path
+    log: str
+    seconds: float
+
+
+def environment():
+    """ngspice's environment: the kit named explicitly, one thread."""
+    env = dict(os.environ)
+    env["PDK"] = kit.KIT
+    env["PDK_ROOT"] = str(kit.root().parent)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(deck, folder, name="deck.sp"):
+    """Write deck into a fresh run folder beside the kit's .spiceinit and run ngspice on it."""
+    if shutil.which("ngspice") is None:
+        raise kit.KitError("ngspice not found")
+    spiceinit = kit.spiceinit()
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / name).write_text(deck)
+
+    start = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment(),
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    log = done.stdout + "\n" + done.stderr
+    (folder / "ngspice.out").write_text(log)
+
+    fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit {done.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}: {reason}")
+    return Run(folder, log, seconds)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"{what}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{what}: {text} is not finite")
+    return value
+
+
+def values(log, names):
+    """The value of each name from 'name = value' lines; each must appear exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1) in names:
+            name = match.group(1)
+            if name in found:
+                raise SpiceError(f"'{name}' is printed twice")
+            found[name] = number(match.group(2), name)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"no value printed for {', '.join(missing)}")
+    return found
+
+
+def wrdata(path, names, rows):
+    """Columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames.
+
+    The header must name the scale and then exactly the vectors asked for, and
+    the file must hold the given number of rows of finite numbers.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as err:
+        raise SpiceError(f"cannot read {path}: {err.strerror}") from None
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise SpiceError(f"{path} has the columns {header[1:]}, not {list(names)}")
+    body = [line.split() for line in lines[1:] if line.strip()]
+    if len(body) != rows:
+        raise SpiceError(f"{path} has {len(body)} rows, not {rows}")
+    columns = [[] for _ in header]
+    for index, fields in enumerate(body, start=2):
+        if len(fields) != len(header):
+            raise SpiceError(f"{path} line {index} has {len(fields)} fields, not {len(header)}")
+        for column, text in zip(columns, fields):
+            column.append(number(text, f"{path} line {index}"))
+    return {"scale": columns[0], **dict(zip(names, columns[1:]))}

@@ -1,0 +1,47 @@
+* sg13_lv_nmos and sg13_lv_pmos over VGS, VDS and VSB at corner {{ corner.name }}
+* Written by armgyrator tables for one run folder; the kit's .spiceinit sits beside it.
+.lib cornerMOSlv.lib {{ sections.mos }}
+.lib cornerRES.lib {{ sections.res }}
+.lib cornerCAP.lib {{ sections.cap }}
+.temp {{ corner.temp }}
+
+* Bias, magnitudes for the nmos and mirrored for the pmos
+vg g 0 0
+egp gp 0 g 0 -1
+vdn dn 0 {{ grid.vds[0] }}
+vdp dp 0 {{ -grid.vds[0] }}
+vbn bn 0 0
+vbp bp 0 0
+
+{% for device in devices %}
+{% for l in grid.l_um %}
+{{ device.instance(loop.index0) }} {{ device.drain }} {{ device.gate }} 0 {{ device.bulk }} {{ device.name }} w={{ width_um }}u l={{ l }}u ng={{ fingers }}
+{% endfor %}
+{% endfor %}
+
+.control
+{% for device in devices %}
+{% for l in grid.l_um %}
+save {{ device.vectors(loop.index0) | join(' ') }}
+{% endfor %}
+{% endfor %}
+set wr_singlescale
+set wr_vecnames
+{% for vsb in grid.vsb %}
+{% set b = loop.index0 %}
+alter vbn dc = {{ -vsb }}
+alter vbp dc = {{ vsb }}
+{% for vds in grid.vds %}
+{% set d = loop.index0 %}
+alter vdn dc = {{ vds }}
+alter vdp dc = {{ -vds }}
+dc vg {{ grid.vgs_start }} {{ grid.vgs_stop }} {{ grid.vgs_step }}
+{% for device in devices %}
+{% for l in grid.l_um %}
+wrdata {{ device.file(loop.index0, b, d) }} {{ device.vectors(loop.index0) | join(' ') }}
+{% endfor %}
+{% endfor %}
+{% endfor %}
+{% endfor %}
+.endc
+.end

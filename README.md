@@ -7,9 +7,11 @@ Inductor' (sections 2 and 3). It writes the netlists and the layout of the
 filter block `bpf`, and signs the block off with `signoff` after extraction.
 
 The first cell built is the gyrator, the filter's active inductor, with
-starting sizes (see `doc/gyrator.rst`). The device tables, the paper's
-equations, the nodal model, the sizer, the rest of the filter and the LNA
-come next. `signoff/pending` lists every item that is not built or not met.
+starting sizes (see `doc/gyrator.rst`). The device tables of both lv
+transistors over corners (`doc/tables.rst`) and the paper's equations with
+their errata (`doc/paper_comparison.rst`) are in place for the sizer. The
+nodal model, the sizer, the rest of the filter and the LNA come next.
+`signoff/pending` lists every item that is not built or not met.
 
 ## Use
 
@@ -45,12 +47,16 @@ the project never edits.
 
 ## Commands
 
-| command | writes |
+| command | does |
 |---|---|
-| `armgyrator netlist CELL [--into DIR]` | `netlist/CELL.spice` from `design/CELL.json` |
-| `armgyrator layout CELL` | `build/layout/CELL.tcl` and `build/gds/CELL.gds` |
+| `armgyrator netlist CELL [--into DIR]` | writes `netlist/CELL.spice` from `design/CELL.json` |
+| `armgyrator layout CELL` | writes `build/layout/CELL.tcl` and `build/gds/CELL.gds` |
+| `armgyrator tables [-j N]` | writes `tables/sg13_lv_nmos.npz` and `tables/sg13_lv_pmos.npz` for every corner |
+| `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
+| `armgyrator paper` | prints the figures of `doc/paper_comparison.rst` |
 | `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
 | `make faults` | runs the planted faults through `signoff` |
 
-Committed netlists are generated files. Edit the design file and run
-`make netlist`, never the netlist itself.
+Committed netlists and tables are generated files. Edit the design file
+and run `make netlist`, or run `make tables` after a change of the kit or of
+the characterisation, never edit the files themselves.
