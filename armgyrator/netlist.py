@@ -29,6 +29,13 @@ def render(cell, root="."):
     return template.render(**sizes)
 
 
+def usual_mode(path):
+    """Give a file from mkstemp, which is its owner's alone, the mode that the umask allows."""
+    umask = os.umask(0)
+    os.umask(umask)
+    os.chmod(path, 0o666 & ~umask)
+
+
 def write_atomic(path, text):
     """Write text to path through a temporary file in the same folder."""
     path = Path(path)
@@ -37,10 +44,7 @@ def write_atomic(path, text):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
-        # mkstemp creates the file for its owner only; give it the usual mode
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(temporary, 0o666 & ~umask)
+        usual_mode(temporary)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

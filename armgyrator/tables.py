@@ -44,6 +44,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import __version__, kit, spice
+from .netlist import usual_mode
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 L_UM = (0.13, 0.18, 0.26, 0.5, 1.0)
@@ -221,7 +222,7 @@ def build(names=None, jobs=1, root=".", into=None, kit_name=kit.KIT, progress=pr
     known = corners(root)
     chosen = choose(known, names)
     into = DEFAULT_FOLDER if into is None else Path(into)
-    if into == DEFAULT_FOLDER and len(chosen) != len(known):
+    if (root / into).resolve() == (root / DEFAULT_FOLDER).resolve() and len(chosen) != len(known):
         raise TableError("the committed tables hold every corner; write a subset of corners with --into")
     if jobs < 1:
         raise TableError(f"-j must be at least 1, not {jobs}")
@@ -298,9 +299,7 @@ def _stage(path, contents):
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".npz")
     with os.fdopen(handle, "wb") as stream:
         np.savez_compressed(stream, **contents)
-    umask = os.umask(0)
-    os.umask(umask)
-    os.chmod(temporary, 0o666 & ~umask)
+    usual_mode(temporary)
     return temporary
 
 

@@ -310,6 +310,8 @@ def without_ngspice():
     ([], {"PDK_ROOT": None}, "PDK_ROOT is not set"),
     ([], {"PATH": without_ngspice()}, "ngspice not found"),
     (["--corner", "tt_27c"], {}, "the committed tables hold every corner; write a subset of corners with --into"),
+    (["--corner", "tt_27c", "--into", "./tables/"], {},
+     "the committed tables hold every corner; write a subset of corners with --into"),
     (["-j", "0"], {}, "-j must be at least 1, not 0"),
 ])
 def test_tables_command_fails_cleanly(tmp_path, monkeypatch, armgyrator, arguments, environment, reason):
