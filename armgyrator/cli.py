@@ -18,7 +18,8 @@ def _layout(args):
 
 def _tables(args):
     if args.check:
-        failures = tables.check(folder=args.into or tables.DEFAULT_FOLDER, jobs=args.jobs)
+        failures = tables.check(args.corner, folder=args.into or tables.DEFAULT_FOLDER, jobs=args.jobs,
+                                kit_name=args.kit)
         if failures:
             raise tables.TableError(f"{len(failures)} quantities lie more than "
                                     f"{tables.CHECK_LIMIT_PCT:g}% from the .op, first {failures[0]}")
@@ -51,7 +52,8 @@ def parser():
     command.add_argument("-j", "--jobs", type=int, default=1, metavar="N",
                          help="corners run in parallel, one ngspice thread each (default 1)")
     command.add_argument("--corner", action="append", metavar="NAME",
-                         help="a corner to build, repeatable (default every corner); a subset needs --into")
+                         help="a corner to build or check, repeatable (default every corner); "
+                              "a subset is built only with --into")
     command.add_argument("--kit", default=kit.KIT, help=f"process kit (only {kit.KIT})")
     command.add_argument("--into", metavar="DIR", help="folder for the tables (default tables)")
     command.add_argument("--check", action="store_true",

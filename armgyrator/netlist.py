@@ -13,11 +13,14 @@ def _um(value):
     return f"{round(value, 6):.12g}u"
 
 
-def _environment():
+def environment(trim=False):
+    """The package's Jinja2 templates; trim drops the lines that hold only a block tag."""
     env = jinja2.Environment(
         loader=jinja2.PackageLoader("armgyrator", "templates"),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
+        trim_blocks=trim,
+        lstrip_blocks=trim,
     )
     env.filters["um"] = _um
     return env
@@ -25,7 +28,7 @@ def _environment():
 
 def render(cell, root="."):
     sizes = design.load(cell, root)
-    template = _environment().get_template(f"{cell}.spice.j2")
+    template = environment().get_template(f"{cell}.spice.j2")
     return template.render(**sizes)
 
 

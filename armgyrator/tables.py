@@ -38,13 +38,12 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from . import __version__, kit, spice
-from .netlist import usual_mode
+from .netlist import environment, usual_mode
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 L_UM = (0.13, 0.18, 0.26, 0.5, 1.0)
@@ -166,16 +165,10 @@ SWEPT = {
 }
 
 
-def _environment():
-    return jinja2.Environment(loader=jinja2.PackageLoader("armgyrator", "templates"),
-                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
-                              keep_trailing_newline=True)
-
-
 def deck(corner):
     grid = {"l_um": L_UM, "vds": VDS, "vsb": VSB, "vgs_start": VGS_START, "vgs_stop": VGS_STOP,
             "vgs_step": VGS_STEP}
-    return _environment().get_template("tables.sp.j2").render(
+    return environment(trim=True).get_template("tables.sp.j2").render(
         corner=corner, sections=corner.sections, grid=grid, width_um=WIDTH_UM, fingers=FINGERS,
         devices=[SWEPT[name] for name in DEVICES])
 
@@ -474,7 +467,7 @@ class Point:
 
 def simulate_point(device, corner, point, folder):
     """A separate ngspice .op of the tables' device at one bias point."""
-    text = _environment().get_template("op_point.sp.j2").render(
+    text = environment(trim=True).get_template("op_point.sp.j2").render(
         device=device, corner=corner, sections=corner.sections, point=point,
         sign=-1 if device == "sg13_lv_pmos" else 1, width_um=WIDTH_UM, fingers=FINGERS)
     run = spice.run(text, folder, name=f"{device}_{corner.name}.sp")
@@ -511,15 +504,22 @@ CHECK_POINTS = {
 }
 
 
-def check(root=".", folder=DEFAULT_FOLDER, jobs=1, progress=print):
-    """Second simulations of both tables at every corner; return the lines that disagree."""
+def check(names=None, root=".", folder=DEFAULT_FOLDER, jobs=1, kit_name=kit.KIT, progress=print):
+    """Second simulations of both tables at the chosen corners; return the lines that disagree."""
+    kit.check_name(kit_name)
     root = Path(root)
     known = corners(root)
+    chosen = choose(known, names)
+
+    # The committed tables must hold every corner, another folder those chosen
+    committed = (root / folder).resolve() == (root / DEFAULT_FOLDER).resolve()
+    held = [corner.name for corner in (known if committed else chosen)]
+
     work = root / RUNS_FOLDER / "check"
     jobs_list = []
     for device in DEVICES:
-        table = load(device, root, folder)
-        for corner in known:
+        table = load(device, root, folder, held)
+        for corner in chosen:
             jobs_list.append((table, corner, CHECK_POINTS[device], work / f"{device}_{corner.name}"))
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -346,3 +346,21 @@ def test_second_simulation_near_the_knee(device, point, tmp_path):
     corner = tables.choose(tables.corners(REPOSITORY), ["tt_27c"])[0]
     result = tables.second_simulation(table, corner, point, tmp_path / "run")
     assert tables.disagreements(result) == [], result
+
+
+def test_check_command_on_one_corner(tmp_path, armgyrator):
+    root = project(tmp_path)
+    done = armgyrator("tables", "--check", "--corner", "tt_27c", cwd=root)
+    assert done.returncode == 0, done.stderr
+    checked = [line for line in done.stdout.splitlines() if line.startswith("tables check: sg13_")]
+    assert [line.split(":")[1].split()[1] for line in checked] == ["tt_27c", "tt_27c"]
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["--kit", "nokit"], "kit nokit is not supported (armgyrator knows only ihp-sg13g2)"),
+    (["--corner", "tt_25c"], "unknown corner 'tt_25c' (known: tt_0c, "),
+])
+def test_check_command_fails_cleanly(tmp_path, armgyrator, arguments, reason):
+    done = armgyrator("tables", "--check", *arguments, cwd=project(tmp_path))
+    assert done.returncode != 0
+    assert done.stderr.startswith(f"armgyrator tables: {reason}") and done.stderr.count("\n") == 1
