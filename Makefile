@@ -7,7 +7,7 @@ INSTALLED = $(VENV)/installed
 CELLS = gyrator
 JOBS ?= 2
 
-.PHONY: all setup netlist build-netlist layout tables check-tables check-guard signoff faults test clean
+.PHONY: all setup netlist build-netlist layout tables check-tables lq-grid check-guard signoff faults test clean
 
 all: build-netlist layout
 
@@ -38,6 +38,10 @@ tables: $(INSTALLED)
 
 check-tables: $(INSTALLED)
 	$(ARMGYRATOR) tables --check -j $(JOBS)
+
+# Score of the nodal model on the L and Q grid; the tests run the same grid
+lq-grid: $(INSTALLED)
+	$(ARMGYRATOR) lq-grid -j $(JOBS)
 
 check-guard: layout
 	$(PYTHON_EXE) armgyrator/checks/guard_ring.py build/gds/gyrator.gds

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, layout, netlist, paper_study, spice, tables
+from . import design, kit, layout, lq_grid, netlist, nodal, paper_study, passives, spice, tables
 
 
 def _netlist(args):
@@ -28,6 +28,27 @@ def _tables(args):
     paths, wall, core_minutes = tables.build(args.corner, jobs=args.jobs, into=args.into, kit_name=args.kit)
     print(f"wrote {' and '.join(str(path) for path in paths)}")
     print(f"tables: {wall:.1f} s wall, {core_minutes:.2f} core-minutes")
+
+
+def _lq_grid(args):
+    grid = args.grid or lq_grid.GRID_FILE
+    if args.write:
+        nmos = tables.load("sg13_lv_nmos")
+        pmos = tables.load("sg13_lv_pmos")
+        known = {corner.name: corner for corner in tables.corners()}
+        points = lq_grid.generate(nmos, pmos, known)
+        netlist.write_atomic(grid, lq_grid.text(points))
+        print(f"wrote {grid} with {len(points)} points")
+        return 0
+    points = lq_grid.read(grid)
+    results, wall, core_minutes = lq_grid.run(points, jobs=args.jobs)
+    lq_grid.write_report(results, lq_grid.REPORT_FILE)
+    lines, counts = lq_grid.summary(results)
+    for line in lines:
+        print(line)
+    print(f"lq-grid: {len(points)} points in {wall:.1f} s wall, {core_minutes:.2f} core-minutes; "
+          f"report in {lq_grid.REPORT_FILE}")
+    return 0 if lq_grid.passes(counts["nodal"], len(results)) else 1
 
 
 def _paper(args):
@@ -60,6 +81,13 @@ def parser():
                          help="compare the tables with a separate .op at one point a device and corner")
     command.set_defaults(run=_tables)
 
+    command = commands.add_parser("lq-grid", help="score the nodal model and equations (7) and (8) against ngspice")
+    command.add_argument("-j", "--jobs", type=int, default=1, metavar="N",
+                         help="points run in parallel, one ngspice thread each (default 1)")
+    command.add_argument("--grid", metavar="FILE", help=f"grid file (default {lq_grid.GRID_FILE})")
+    command.add_argument("--write", action="store_true", help="generate the grid file instead of scoring it")
+    command.set_defaults(run=_lq_grid)
+
     command = commands.add_parser("paper", help="print the paper's figures as recomputed from its own numbers")
     command.set_defaults(run=_paper)
     return top
@@ -68,12 +96,11 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        return args.run(args) or 0
     except (design.DesignError, kit.KitError, layout.LayoutError, spice.SpiceError,
-            tables.TableError) as err:
+            tables.TableError, lq_grid.GridError, nodal.NodalError, passives.PassiveError) as err:
         print(f"armgyrator {args.command}: {err}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import time
@@ -63,6 +64,13 @@ def run(deck, folder, name="deck.sp"):
         reason = fatal[0] if fatal else f"exit {done.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {reason}")
     return Run(folder, log, seconds)
+
+
+def cpu_seconds():
+    """Processor time of this process and of every finished ngspice run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def number(text, what):

@@ -28,8 +28,10 @@ First review
        series rppd and a damped MOS decap with an RC of at least 2.7 ns.
        The gyrator cell already brings ``vddf`` out as its own port.
      - Today, LVS of the gyrator in ``signoff run signoff/bpf.toml`` holds
-       ``vddf`` apart from every other net. The psrr bench and spec
-       ``psrr_fc`` come with the rail and the sizer.
+       ``vddf`` apart from every other net, and ``nodal.py`` gives the
+       transfer from ``vdd`` to ``out`` at fc with the rail, within 0.03 dB
+       of ngspice at three grid points (``tests/test_nodal.py``). The psrr
+       bench and spec ``psrr_fc`` come with the rail and the sizer.
    * - R2
      - With a fixed Rf, g left its window over temperature (-0.013 at 0 C,
        +0.059 at 85 C) and moved 0.10 across the code span.

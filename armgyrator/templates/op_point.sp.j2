@@ -23,6 +23,10 @@ let vth = abs(@n.x1.n{{ device }}[vth])
 let cgb = @n.x1.n{{ device }}[cgb]
 let cdb = @n.x1.n{{ device }}[cdb] + @n.x1.n{{ device }}[cjd]
 let csb = @n.x1.n{{ device }}[csb] + @n.x1.n{{ device }}[cjs]
-print id gm gds cgs cgd gmb vth cgb cdb csb
+let cdg = @n.x1.n{{ device }}[cdg] + @n.x1.n{{ device }}[cgdol]
+let cds = @n.x1.n{{ device }}[cds]
+let csg = @n.x1.n{{ device }}[csg] + @n.x1.n{{ device }}[cgsol]
+let csd = @n.x1.n{{ device }}[csd]
+print id gm gds cgs cgd gmb vth cgb cdb csb cdg cds csg csd
 .endc
 .end

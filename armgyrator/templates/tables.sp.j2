@@ -15,14 +15,20 @@ vbp bp 0 0
 
 {% for device in devices %}
 {% for l in grid.l_um %}
-{{ device.instance(loop.index0) }} {{ device.drain }} {{ device.gate }} 0 {{ device.bulk }} {{ device.name }} w={{ width_um }}u l={{ l }}u ng={{ fingers }}
+{% set index = loop.index0 %}
+{% for count, width in counts %}
+{{ device.instance(index, count) }} {{ device.drain }} {{ device.gate }} 0 {{ device.bulk }} {{ device.name }} w={{ width }}u l={{ l }}u ng={{ count }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 
 .control
 {% for device in devices %}
 {% for l in grid.l_um %}
-save {{ device.vectors(loop.index0) | join(' ') }}
+{% set index = loop.index0 %}
+{% for count, width in counts %}
+save {{ device.vectors(index, count) | join(' ') }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 set wr_singlescale
@@ -38,7 +44,10 @@ alter vdp dc = {{ -vds }}
 dc vg {{ grid.vgs_start }} {{ grid.vgs_stop }} {{ grid.vgs_step }}
 {% for device in devices %}
 {% for l in grid.l_um %}
-wrdata {{ device.file(loop.index0, b, d) }} {{ device.vectors(loop.index0) | join(' ') }}
+{% set index = loop.index0 %}
+{% for count, width in counts %}
+wrdata {{ device.file(index, count, b, d) }} {{ device.vectors(index, count) | join(' ') }}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 {% endfor %}

@@ -8,9 +8,10 @@ filter block `bpf`, and signs the block off with `signoff` after extraction.
 
 The first cell built is the gyrator, the filter's active inductor, with
 starting sizes (see `doc/gyrator.rst`). The device tables of both lv
-transistors over corners (`doc/tables.rst`) and the paper's equations with
-their errata (`doc/paper_comparison.rst`) are in place for the sizer. The
-nodal model, the sizer, the rest of the filter and the LNA come next.
+transistors over corners (`doc/tables.rst`), the paper's equations with
+their errata (`doc/paper_comparison.rst`) and the nodal model of the
+inductor, scored against ngspice on a grid (`doc/models.rst`), are in place
+for the sizer. The sizer, the rest of the filter and the LNA come next.
 `signoff/pending` lists every item that is not built or not met.
 
 ## Use
@@ -53,6 +54,8 @@ the project never edits.
 | `armgyrator layout CELL` | writes `build/layout/CELL.tcl` and `build/gds/CELL.gds` |
 | `armgyrator tables [-j N]` | writes `tables/sg13_lv_nmos.npz` and `tables/sg13_lv_pmos.npz` for every corner |
 | `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
+| `armgyrator lq-grid [-j N]` | scores the nodal model and equations (7) and (8) on `tests/cases/lq_grid.csv` against ngspice, prints every miss, fails below 80% |
+| `armgyrator lq-grid --write` | writes the grid file anew |
 | `armgyrator paper` | prints the figures of `doc/paper_comparison.rst` |
 | `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
 | `make faults` | runs the planted faults through `signoff` |
