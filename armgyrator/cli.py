@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import design, kit, layout, lq_grid, netlist, nodal, paper_study, passives, spice, tables
+from . import (bias, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal, paper_study,
+               passives, sizer, spice, switches, tables)
 
 
 def _netlist(args):
@@ -51,6 +52,19 @@ def _lq_grid(args):
     return 0 if lq_grid.passes(counts["nodal"], len(results)) else 1
 
 
+def _size(args):
+    if args.block != "bpf":
+        raise sizer.SizerError(f"the sizer knows the block bpf only, not '{args.block}'")
+    path, rows, wall, core_minutes, runs = sizer.size(into=args.into, best=args.best)
+    for name, row in sorted(sizer.worst_by_name(rows).items()):
+        state = "holds" if row.holds else "UNMET"
+        print(f"size bpf: {name:16s} {state:5s} worst {row.value:.5g} against {row.limit:.5g} at {row.where}, "
+              f"margin {row.margin:+.3f}")
+    print(f"wrote {path}")
+    print(f"size bpf: {wall:.1f} s wall, {core_minutes:.2f} core-minutes, {runs} ngspice runs")
+    return 0
+
+
 def _paper(args):
     paper_study.print_comparison()
 
@@ -88,6 +102,13 @@ def parser():
     command.add_argument("--write", action="store_true", help="generate the grid file instead of scoring it")
     command.set_defaults(run=_lq_grid)
 
+    command = commands.add_parser("size", help="size a block over corners and write design/BLOCK.json")
+    command.add_argument("block")
+    command.add_argument("--into", metavar="DIR", help="folder for the design file (default design)")
+    command.add_argument("--best", action="store_true",
+                         help="write the best design even where rows stay unmet, and list them in the file")
+    command.set_defaults(run=_size)
+
     command = commands.add_parser("paper", help="print the paper's figures as recomputed from its own numbers")
     command.set_defaults(run=_paper)
     return top
@@ -98,7 +119,9 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (design.DesignError, kit.KitError, layout.LayoutError, spice.SpiceError,
-            tables.TableError, lq_grid.GridError, nodal.NodalError, passives.PassiveError) as err:
+            tables.TableError, lq_grid.GridError, nodal.NodalError, passives.PassiveError,
+            sizer.SizerError, bias.BiasError, tank_model.FilterError, switches.SwitchError,
+            measure.MeasureError) as err:
         print(f"armgyrator {args.command}: {err}", file=sys.stderr)
         return 1
 

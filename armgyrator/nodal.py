@@ -98,6 +98,7 @@ class SmallSignal:
     csg: float
     csd: float
     rg: float
+    vth: float
     vgs: float
     vds: float
     vsb: float
@@ -107,7 +108,7 @@ class SmallSignal:
     def from_table(cls, point, mos, device, vds, vsb):
         scaled = {name: point[name] * mos.w_um for name in CAPACITANCES + ("gm", "gds", "gmb")}
         rg = GATE_CONTACT[device] / (mos.w_um * 1e-6 * mos.l_um * 1e-6)
-        return cls(**scaled, rg=rg, vgs=point["vgs"], vds=vds, vsb=vsb, gm_id=point["gm_id"])
+        return cls(**scaled, rg=rg, vth=point["vth"], vgs=point["vgs"], vds=vds, vsb=vsb, gm_id=point["gm_id"])
 
 
 @dataclass
@@ -237,19 +238,12 @@ class Network:
         return self.g + 1j * omega * self.c
 
 
-def network(op, load=None):
-    """The gyrator's network with vdd as a node, so that it can be driven or grounded."""
-    net = Network((*NODES, *GATES, SUPPLY))
+def stamp_core(net, op):
+    """M1, M2, the load, the sink, Rb and the rail: everything of the gyrator but its feedback path."""
     net.transistor("n2", "out", GROUND, GROUND, op.m1, "m1.gate")
     net.transistor("vddf", "n3", "out", GROUND, op.m2, "m2.gate")
     net.transistor("n2", "vddf", "vddf", "vddf", op.load, "load.gate")
     net.transistor("out", GROUND, GROUND, GROUND, op.sink, "sink.gate")
-
-    # Feedback path, with the bars' end capacitance to the substrate
-    net.conductance("n2", "nfb", 1 / op.rf.r)
-    net.capacitance("n2", GROUND, op.rf.c_end)
-    net.capacitance("nfb", GROUND, op.rf.c_end)
-    net.capacitance("nfb", "n3", op.cc_farad)
     net.conductance("n3", GROUND, 1 / op.rb.r)
     net.capacitance("n3", GROUND, op.rb.c_end)
 
@@ -258,6 +252,18 @@ def network(op, load=None):
     net.conductance(SUPPLY, "vddf", 1 / rail.r_ohm)
     net.conductance("vddf", "decap", 1 / rail.damping_ohm)
     net.capacitance("decap", GROUND, rail.c_farad)
+
+
+def network(op, load=None):
+    """The gyrator's network with vdd as a node, so that it can be driven or grounded."""
+    net = Network((*NODES, *GATES, SUPPLY))
+    stamp_core(net, op)
+
+    # Feedback path, with the bars' end capacitance to the substrate
+    net.conductance("n2", "nfb", 1 / op.rf.r)
+    net.capacitance("n2", GROUND, op.rf.c_end)
+    net.capacitance("nfb", GROUND, op.rf.c_end)
+    net.capacitance("nfb", "n3", op.cc_farad)
 
     if load is not None:
         net.conductance("out", GROUND, load.g_siemens)
@@ -272,23 +278,29 @@ class Load:
     g_siemens: float
 
 
-def _solve(net, omega, driven):
-    """Node voltages with vdd held at driven (0 or 1) and 1 A into out when vdd is grounded."""
+def solve(net, omega, currents=None, supply=0.0):
+    """Node voltages with vdd held at supply and the given currents {node: amperes} injected."""
     nodes = [name for name in net.nodes if name != SUPPLY]
     rows = [net.index[name] for name in nodes]
-    supply = net.index[SUPPLY]
     y = net.matrix(omega)
     a = y[np.ix_(rows, rows)]
     rhs = np.zeros(len(nodes), dtype=complex)
-    if driven:
-        rhs -= y[rows, supply]
-    else:
-        rhs[nodes.index("out")] = 1.0
+    if supply:
+        rhs -= supply * y[rows, net.index[SUPPLY]]
+    for node, current in (currents or {}).items():
+        rhs[nodes.index(node)] += current
     try:
         solution = np.linalg.solve(a, rhs)
     except np.linalg.LinAlgError:
         raise NodalError(f"the network is singular at {omega / (2 * math.pi):.4g} Hz") from None
     return dict(zip(nodes, solution))
+
+
+def _solve(net, omega, driven):
+    """Node voltages with vdd held at driven (0 or 1) and 1 A into out when vdd is grounded."""
+    if driven:
+        return solve(net, omega, supply=1.0)
+    return solve(net, omega, currents={"out": 1.0})
 
 
 def zin(op, frequency_hz):

@@ -117,7 +117,8 @@ def test_netlist_writes_one_file(armgyrator, workspace, options, folder):
     assert result.returncode == 0, result.stderr
     assert result.stdout == f"wrote {folder}/gyrator.spice\n"
     files = {name for name, content in snapshot(workspace).items() if content is not None}
-    assert files == {"design/gyrator.json", f"{folder}/gyrator.spice"}
+    designs = {f"design/{path.name}" for path in (REPOSITORY / "design").iterdir()}
+    assert files == designs | {f"{folder}/gyrator.spice"}
 
 
 def test_netlist_mode_follows_umask(armgyrator, workspace):

@@ -11,7 +11,7 @@ from armgyrator import lq_grid, nodal, paper, passives, spice, tables
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 ZERO = dict(gm=0.0, gds=0.0, gmb=0.0, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.0,
-            cdg=0.0, cds=0.0, csg=0.0, csd=0.0, rg=1e-3, vgs=0.5, vds=0.6, vsb=0.0, gm_id=10.0)
+            cdg=0.0, cds=0.0, csg=0.0, csd=0.0, rg=1e-3, vth=0.4, vgs=0.5, vds=0.6, vsb=0.0, gm_id=10.0)
 
 # Shorts and opens far enough from the circuit's impedances, yet mild enough
 # that the network stays well conditioned

@@ -1,0 +1,494 @@
+"""The sizer's rows, margins, inputs and helpers, without ngspice."""
+
+import cmath
+import math
+import re
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from armgyrator import passives, sizer
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+TARGETS_TEXT = (REPOSITORY / sizer.TARGETS_FILE).read_text(encoding="utf-8")
+LIMITS_TEXT = (REPOSITORY / sizer.LIMITS_FILE).read_text(encoding="utf-8")
+
+
+@pytest.fixture(scope="module")
+def targets():
+    return sizer.read_targets(REPOSITORY / sizer.TARGETS_FILE)
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return sizer.read_limits(REPOSITORY / sizer.LIMITS_FILE)
+
+
+def named(rows, name):
+    found = [row for row in rows if row.name == name]
+    assert len(found) == 1, f"{len(found)} rows named {name}"
+    return found[0]
+
+
+def row(value, where="tt_27c", name="gain_low", limit=0.0, sense="min", scale=1.0):
+    return sizer.Row(name, where, value, limit, sense, scale)
+
+
+# Headroom and saturation
+
+def operating_point(n3=1.0, vddf=1.1, out=0.5, n2_v=0.6, m2_overdrive=0.2, load_overdrive=0.2):
+    """The attributes headroom_rows reads, at 1.2 V and comfortably inside by default."""
+    return SimpleNamespace(gyrator=SimpleNamespace(vdd=1.2, n2_v=n2_v), n3=n3, vddf=vddf, out=out,
+                           m2=SimpleNamespace(vgs=0.45 + m2_overdrive, vth=0.45),
+                           load=SimpleNamespace(vgs=0.40 + load_overdrive, vth=0.40))
+
+
+# Limits of the committed targets: n3 up to 1.2 - 0.05 V, and saturation at the
+# overdrive (at least 0.1 V) plus 0.05 V
+HEADROOM_CASES = [
+    ("headroom", dict(n3=1.2 - 0.05 - 0.001), True),
+    ("headroom", dict(n3=1.2 - 0.05 + 0.001), False),
+    ("saturation_m2", dict(out=1.1 - 0.251), True),
+    ("saturation_m2", dict(out=1.1 - 0.249), False),
+    ("saturation_m2", dict(out=1.1 - 0.151, m2_overdrive=0.02), True),
+    ("saturation_m2", dict(out=1.1 - 0.149, m2_overdrive=0.02), False),
+    ("saturation_load", dict(n2_v=1.1 - 0.251), True),
+    ("saturation_load", dict(n2_v=1.1 - 0.249), False),
+    ("saturation_load", dict(n2_v=1.1 - 0.151, load_overdrive=0.02), True),
+    ("saturation_load", dict(n2_v=1.1 - 0.149, load_overdrive=0.02), False),
+]
+
+
+@pytest.mark.parametrize("name, changes, holds", HEADROOM_CASES)
+def test_headroom_rows_at_their_limits(name, changes, holds, targets):
+    rows = sizer.headroom_rows(operating_point(**changes), "tt_27c 1.2 V", targets)
+
+    assert named(rows, name).holds is holds
+    assert all(other.holds for other in rows if other.name != name)
+
+
+def test_headroom_rows_hold_by_default(targets):
+    assert all(row.holds for row in sizer.headroom_rows(operating_point(), "tt_27c 1.2 V", targets))
+
+
+# Window of g and its split
+
+@pytest.mark.parametrize("g, name, holds", [
+    (0.0049, "g_low", False), (0.0051, "g_low", True),
+    (0.0289, "g_high", True), (0.0291, "g_high", False),
+])
+def test_window_rows_at_their_limits(g, name, holds, targets):
+    rows = sizer.window_rows(g, "tt_27c ca 0", targets)
+
+    assert named(rows, name).holds is holds
+    assert all(other.holds for other in rows if other.name != name)
+
+
+@pytest.mark.parametrize("changes, name, holds", [
+    (dict(rf_step_g=0.0041), "rf_step", False), (dict(rf_step_g=0.0039), "rf_step", True),
+    (dict(drift=0.0121), "drift", False), (dict(drift=0.0119), "drift", True),
+    (dict(rx_step=0.031), "rx_step", False), (dict(rx_step=0.029), "rx_step", True),
+])
+def test_split_rows_at_their_limits(changes, name, holds, targets):
+    values = {"drift": 0.006, "rf_step_g": 0.002, "rx_step": 0.015, **changes}
+    rows = sizer.split_rows(values["drift"], values["rf_step_g"], values["rx_step"], "tt ca 0", targets)
+
+    assert named(rows, name).holds is holds
+    assert all(other.holds for other in rows if other.name != name)
+
+
+# Loaded Q and gain
+
+@pytest.mark.parametrize("changes, name, holds", [
+    (dict(q_loaded=9.99), "q_loaded", False), (dict(q_loaded=10.01), "q_loaded", True),
+    (dict(gain_db=-3.01), "gain_low", False), (dict(gain_db=-2.99), "gain_low", True),
+    (dict(gain_db=3.01), "gain_high", False), (dict(gain_db=2.99), "gain_high", True),
+])
+def test_loaded_rows_at_their_limits(changes, name, holds, limits):
+    figures = SimpleNamespace(**{"q_loaded": 12.0, "gain_db": -1.0, **changes})
+    rows = sizer.loaded_rows(figures, "tt_27c 1.2 V ca 0", limits)
+
+    assert named(rows, name).holds is holds
+    assert all(other.holds for other in rows if other.name != name)
+
+
+# Supply current, supply rejection and servo
+
+@pytest.mark.parametrize("idd_ma, holds", [(4.001, False), (3.999, True)])
+def test_idd_row_at_its_limit(idd_ma, holds, limits):
+    assert sizer.idd_row(idd_ma, "ff_85c 1.2 V", limits).holds is holds
+
+
+@pytest.mark.parametrize("rejection_db, holds", [(19.99, False), (20.01, True)])
+def test_psrr_row_at_its_limit(rejection_db, holds, limits):
+    transfer = cmath.rect(10 ** (-rejection_db / 20), 0.7)
+    found = sizer.psrr_row(transfer, "tt_27c 1.2 V ca 0", limits)
+
+    assert found.value == pytest.approx(rejection_db)
+    assert found.holds is holds
+
+
+def test_psrr_row_holds_for_no_transfer_at_all(limits):
+    assert sizer.psrr_row(0j, "tt_27c 1.2 V ca 0", limits).holds
+
+
+@pytest.mark.parametrize("share, holds", [(0.99, True), (1.01, False)])
+def test_servo_row_at_its_limit(share, holds, targets):
+    path_gain, settle_hz = max(targets["servo.path_gain"]), targets["servo.settle_hz"]
+
+    # The Rb Cc product at which the highest damped unity-gain frequency is settle_hz
+    tau = 1 / (path_gain * (1 + path_gain) * 2 * math.pi * settle_hz)
+    found = sizer.servo_row(tau * share, path_gain, settle_hz, "ss_0c")
+
+    assert found.value == pytest.approx(settle_hz / share)
+    assert found.holds is holds
+
+
+# Tuning range
+
+def band_with_edge(edge_hz, side, q=10.0):
+    """(fc, q) of a parallel resonator whose lower or upper -3 dB edge sits at edge_hz.
+
+    The edges of a parallel resonator lie geometrically about fc, at
+    fc (sqrt(1 + 1/4Q^2) -+ 1/2Q), not at fc -+ fc/2Q.
+    """
+    half = 1 / (2 * q)
+    root = math.sqrt(1 + half * half)
+    return edge_hz / (root - half if side == "lower" else root + half), q
+
+
+MEGAHERTZ = 1e6
+
+
+@pytest.mark.parametrize("target_hz, side, offset_hz, holds", [
+    (1.9e9, "lower", -MEGAHERTZ, True),
+    (1.9e9, "lower", +MEGAHERTZ, False),
+    (2.3e9, "upper", +MEGAHERTZ, True),
+    (2.3e9, "upper", -MEGAHERTZ, False),
+])
+def test_coverage_row_one_megahertz_from_the_edge(target_hz, side, offset_hz, holds):
+    band = band_with_edge(target_hz + offset_hz, side)
+    found = sizer.coverage_row("inband", target_hz, [(2.1e9, 10.0), band], "ff_0c 1.2 V")
+
+    assert found.holds is holds
+
+
+def test_coverage_row_takes_the_best_band_and_refuses_a_dead_one():
+    covering = (1.9e9, 10.0)
+    far = (2.6e9, 20.0)
+
+    low, high = sizer.band(*covering)
+    assert high - low == pytest.approx(190e6)
+    assert sizer.coverage_row("inband_1g9", 1.9e9, [far, covering], "ff_0c 1.2 V").value == pytest.approx(
+        (1.9e9 - low) / 1e6)
+    assert not sizer.coverage_row("inband_1g9", 1.9e9, [far], "ff_0c 1.2 V").holds
+    assert not sizer.coverage_row("inband_1g9", 1.9e9, [(1.9e9, 0.0)], "ff_0c 1.2 V").holds
+
+
+@pytest.mark.parametrize("name, fc_ghz, holds", [
+    ("fc_lowest", 1.899, True), ("fc_lowest", 1.901, False),
+    ("fc_highest", 2.301, True), ("fc_highest", 2.299, False),
+])
+def test_fc_rows_one_megahertz_from_their_limits(name, fc_ghz, holds, limits):
+    if name == "fc_lowest":
+        found = sizer.Row(name, "ff_0c 1.2 V", fc_ghz, limits.fc_lowest_max_ghz, "max", 0.1)
+    else:
+        found = sizer.Row(name, "ss_85c 1.2 V", fc_ghz, limits.fc_highest_min_ghz, "min", 0.1)
+
+    assert found.holds is holds
+    assert found.margin == pytest.approx(0.01 if holds else -0.01)
+
+
+# Worst margin
+
+def test_worst_picks_the_least_margin_in_either_order():
+    inside, outside = row(0.5, "tt_27c"), row(-0.2, "ss_0c")
+
+    assert sizer.worst([inside, outside]) is outside
+    assert sizer.worst([outside, inside]) is outside
+
+
+def test_worst_keeps_the_first_of_equal_margins():
+    first, second = row(0.3, "tt_27c"), row(0.3, "ss_0c")
+
+    assert sizer.worst([first, second]) is first
+    assert sizer.worst([second, first]) is second
+
+
+def test_worst_of_no_rows_fails():
+    with pytest.raises(sizer.SizerError, match="no row"):
+        sizer.worst([])
+
+
+@pytest.mark.parametrize("nan_first", [True, False])
+def test_a_nan_value_counts_as_the_worst(nan_first):
+    broken, poor = row(math.nan, "ff_85c"), row(-1e9, "ss_0c")
+    rows = [broken, poor] if nan_first else [poor, broken]
+
+    assert sizer.worst(rows) is broken
+    assert sizer.worst_by_name(rows)["gain_low"] is broken
+    assert not broken.holds
+
+
+def test_worst_by_name_in_either_order_and_on_ties():
+    low_inside, low_outside = row(0.5, "tt_27c"), row(-0.2, "ss_0c")
+    q_first, q_second = row(11.0, "tt_27c", "q_loaded", 10.0), row(11.0, "ff_85c", "q_loaded", 10.0)
+
+    forward = sizer.worst_by_name([low_inside, q_first, low_outside, q_second])
+    backward = sizer.worst_by_name([q_second, low_outside, q_first, low_inside])
+
+    assert forward == {"gain_low": low_outside, "q_loaded": q_first}
+    assert forward["gain_low"] is low_outside and forward["q_loaded"] is q_first
+    assert backward["gain_low"] is low_outside and backward["q_loaded"] is q_second
+
+
+# Inputs
+
+def edit_key(text, dotted, value=None):
+    """The text with key of [section] dropped, or its value written as value."""
+    section, key = dotted.split(".")
+    lines, current, found = [], None, False
+    for line in text.splitlines():
+        if line.startswith("["):
+            current = line.strip().strip("[]")
+        elif current == section and line.split("=")[0].strip() == key:
+            found = True
+            if value is None:
+                continue
+            line = f"{key} = {value}"
+        lines.append(line)
+    assert found, f"the committed file has no {dotted}"
+    return "\n".join(lines) + "\n"
+
+
+def edit_spec(text, name, old=None, new=None):
+    """The limits text with the spec row name dropped, or old written as new inside it."""
+    head, *blocks = text.split("[[spec]]")
+    kept = []
+    for block in blocks:
+        if f'name = "{name}"\n' in block:
+            if old is None:
+                continue
+            assert old in block, f"the row {name} has no {old}"
+            block = block.replace(old, new)
+        kept.append(block)
+    assert len(kept) == len(blocks) - (old is None)
+    return "[[spec]]".join([head, *kept])
+
+
+def refused(read, path, *names):
+    """The reader refuses path with a one-line SizerError naming each of names."""
+    with pytest.raises(sizer.SizerError) as caught:
+        read(path)
+    message = str(caught.value)
+    assert "\n" not in message
+    for name in names:
+        assert name in message
+    return message
+
+
+def write(tmp_path, name, content):
+    path = tmp_path / name
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    else:
+        path.write_text(content, encoding="utf-8")
+    return path
+
+
+def test_committed_targets_read(targets):
+    assert set(targets) == set(sizer.TARGET_KEYS)
+    assert targets["supply.levels_v"] == [1.08, 1.2, 1.32]
+    assert (targets["window.g_low"], targets["window.g_high"], targets["window.drift"]) == (0.005, 0.029, 0.012)
+    assert (targets["window.rf_step"], targets["window.rx_step"]) == (0.004, 0.03)
+    assert (targets["headroom.servo_v"], targets["headroom.saturation_v"]) == (0.05, 0.05)
+    assert targets["ladders.switch.w_um"] == 16.0
+
+
+def test_committed_limits_read(limits):
+    assert limits == sizer.Limits(fc_lowest_max_ghz=1.9, fc_highest_min_ghz=2.3, q_min=10.0, gain_min_db=-3.0,
+                                  gain_max_db=3.0, idd_max_ma=4.0, psrr_fc_min_db=20.0)
+
+
+@pytest.mark.parametrize("read", [sizer.read_targets, sizer.read_limits])
+def test_a_missing_file_is_refused(read, tmp_path):
+    path = tmp_path / "nowhere.toml"
+    refused(read, path, str(path))
+
+
+@pytest.mark.parametrize("content", ["[window\ng_low = 0.005\n", b"\xff\xfe[supply]\n"])
+@pytest.mark.parametrize("read", [sizer.read_targets, sizer.read_limits])
+def test_a_file_that_is_not_toml_is_refused(read, content, tmp_path):
+    path = write(tmp_path, "broken.toml", content)
+    refused(read, path, str(path), "TOML")
+
+
+@pytest.mark.parametrize("key", [
+    "supply.trim_v", "temperature.levels_c", "window.g_low", "headroom.servo_v", "budget.bias_ma",
+    "rail.r_ohm", "servo.settle_hz", "gyrator.n2_v", "ladders.rf_bits", "bank.units", "search.seed",
+])
+def test_a_missing_target_is_refused(key, tmp_path):
+    path = write(tmp_path, "bpf.targets.toml", edit_key(TARGETS_TEXT, key))
+    refused(sizer.read_targets, path, f"'{key}'")
+
+
+def test_a_missing_nested_target_is_refused(tmp_path):
+    inline = "switch = { w_um = 16.0, l_um = 0.13, fingers = 2 }"
+    assert TARGETS_TEXT.count(inline) == 1
+    path = write(tmp_path, "bpf.targets.toml", TARGETS_TEXT.replace(inline, "switch = { l_um = 0.13, fingers = 2 }"))
+
+    refused(sizer.read_targets, path, "'ladders.switch.w_um'")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("window.g_low", '"0.005"'),
+    ("supply.trim_v", "true"),
+    ("window.drift", "nan"),
+    ("supply.levels_v", '[1.08, "1.2", 1.32]'),
+])
+def test_a_garbled_target_is_refused(key, value, tmp_path):
+    path = write(tmp_path, "bpf.targets.toml", edit_key(TARGETS_TEXT, key, value))
+    refused(sizer.read_targets, path, f"'{key}'", "not a number")
+
+
+@pytest.mark.parametrize("name", ["fc_lowest", "fc_highest", "q_loaded", "gain", "idd", "psrr_fc"])
+def test_a_limits_file_without_a_row_is_refused(name, tmp_path):
+    path = write(tmp_path, "bpf.limits.toml", edit_spec(LIMITS_TEXT, name))
+    refused(sizer.read_limits, path, str(path), f"'{name}'")
+
+
+@pytest.mark.parametrize("name, old, side", [("q_loaded", "min = 10\n", "min"), ("gain", "max = 3\n", "max")])
+def test_a_limits_row_without_its_side_is_refused(name, old, side, tmp_path):
+    path = write(tmp_path, "bpf.limits.toml", edit_spec(LIMITS_TEXT, name, old, ""))
+    refused(sizer.read_limits, path, f"'{name}'", f"no {side}")
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("idd", "max = 4\n", 'max = "4"\n'),
+    ("psrr_fc", "min = 20\n", "min = true\n"),
+    ("gain", "min = -3\n", "min = nan\n"),
+])
+def test_a_garbled_limit_is_refused(name, old, new, tmp_path):
+    path = write(tmp_path, "bpf.limits.toml", edit_spec(LIMITS_TEXT, name, old, new))
+    refused(sizer.read_limits, path, f"'{name}'", "not a number")
+
+
+# The x of Q and gain at the top of the window
+
+def test_best_x_balances_q_and_gain_at_the_top_of_the_window():
+    g_high = 0.029
+    x = sizer.best_x(g_high, 10.0, -3.0)
+
+    def margins(x):
+        total = x + g_high
+        return (1 / total - 10.0) / 10.0, (20 * math.log10(x / total) + 3.0) / 3.0
+
+    # At x = 0.071 the loaded Q is 1/0.1 = 10 exactly, and the gain -2.97 dB
+    assert x == pytest.approx(0.071, abs=0.001)
+    q_margin, gain_margin = margins(x)
+    assert q_margin >= 0 and gain_margin >= 0
+    assert abs(q_margin - gain_margin) < 1e-3
+
+    # One step of 0.001 either way loses one of them
+    assert margins(x + 0.001)[0] < 0
+    assert margins(x - 0.001)[1] < 0
+
+
+# Ca bank
+
+def test_bank_weights_spread_the_frequency_better_than_binary():
+    ratio = 3.3
+    weights, step = sizer.bank_weights(ratio)
+
+    assert len(weights) == 3
+    assert sum(weights) == pytest.approx(1.0)
+    levels = sorted(1 + (ratio - 1) * (a * weights[0] + b * weights[1] + c * weights[2])
+                    for a in (0, 1) for b in (0, 1) for c in (0, 1))
+    assert min(high - low for low, high in zip(levels, levels[1:])) > 1e-3
+
+    # Frequency goes as 1/sqrt(C), so a step between levels is sqrt of their ratio
+    largest = max(math.sqrt(high / low) for low, high in zip(levels, levels[1:]))
+    binary = max(math.sqrt((1 + (ratio - 1) * (k + 1) / 7) / (1 + (ratio - 1) * k / 7)) for k in range(7))
+    assert largest == pytest.approx(step)
+    assert largest <= binary
+
+
+# Resistor bars
+
+def test_a_kilohm_bar_comes_within_one_percent():
+    segment = sizer.bar("rppd", 1000.0)
+    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+
+    assert segment.kind == "rppd"
+    assert ohm == pytest.approx(1000.0, rel=0.01)
+
+
+@pytest.mark.parametrize("kind", [
+    pytest.param("rppd", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: even the widest rppd bar, 20 um, has 3.5 ohm of heads and 13 ohm a um of body, "
+        "so a 20 ohm bar comes out 1.3 um long"))),
+    "rsil",
+])
+def test_a_short_value_gets_a_wider_bar_at_least_two_um_long(kind):
+    segment = sizer.bar(kind, 20.0)
+    ohm = passives.resistor(kind, segment.w_um, segment.l_um, "typ", 27.0).r
+
+    assert segment.w_um > 1.0
+    assert segment.l_um >= sizer.SHORTEST_BAR_UM
+    assert ohm == pytest.approx(20.0, rel=0.01)
+
+
+def test_a_value_no_bar_can_give_is_refused_or_met():
+    try:
+        segment = sizer.bar("rppd", 5.0)
+    except sizer.SizerError:
+        return
+    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+    assert ohm == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("ohm", [0.0, -50.0])
+def test_a_bar_of_no_resistance_is_refused(ohm):
+    with pytest.raises(sizer.SizerError, match="cannot be drawn"):
+        sizer.bar("rppd", ohm)
+
+
+# Command line
+
+def test_size_refuses_an_unknown_block(armgyrator, tmp_path):
+    done = armgyrator("size", "nokit", cwd=tmp_path)
+
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert "nokit" in lines[0]
+
+
+def test_size_refuses_a_missing_targets_file(armgyrator, tmp_path):
+    root = tmp_path / "work"
+    shutil.copytree(REPOSITORY / "signoff", root / "signoff")
+    shutil.copytree(REPOSITORY / "tables", root / "tables")
+    (root / "design").mkdir()
+
+    done = armgyrator("size", "bpf", cwd=root)
+
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert "bpf.targets.toml" in lines[0]
+    assert not (root / sizer.DESIGN_FILE).exists()
+
+
+@pytest.mark.parametrize("key, text, reason", [
+    ("w1_um", "w1_um = 80.0", "'gyrator.w1_um' must be a list of 2 numbers"),
+    ("n2_v", "n2_v = [0.6]", "'gyrator.n2_v' must be one number, not a list"),
+])
+def test_targets_of_the_wrong_shape_are_refused(tmp_path, key, text, reason):
+    original = (REPOSITORY / "design" / "bpf.targets.toml").read_text(encoding="utf-8")
+    lines = [text if line.startswith(f"{key} =") else line for line in original.splitlines()]
+    path = tmp_path / "targets.toml"
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    with pytest.raises(sizer.SizerError, match=re.escape(reason)):
+        sizer.read_targets(path)

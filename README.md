@@ -11,7 +11,10 @@ starting sizes (see `doc/gyrator.rst`). The device tables of both lv
 transistors over corners (`doc/tables.rst`), the paper's equations with
 their errata (`doc/paper_comparison.rst`) and the nodal model of the
 inductor, scored against ngspice on a grid (`doc/models.rst`), are in place
-for the sizer. The sizer, the rest of the filter and the LNA come next.
+for the sizer. The sizer's models and rows are built (`doc/sizer.rst`), and
+its study shows that g drifts far beyond its window over temperature with
+the plain circuit. The sizer's design, the rest of the filter and the LNA
+come next.
 `signoff/pending` lists every item that is not built or not met.
 
 ## Use
@@ -56,6 +59,7 @@ the project never edits.
 | `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
 | `armgyrator lq-grid [-j N]` | scores the nodal model and equations (7) and (8) on `tests/cases/lq_grid.csv` against ngspice, prints every miss, fails below 80% |
 | `armgyrator lq-grid --write` | writes the grid file anew |
+| `armgyrator size bpf [--best] [--into DIR]` | searches the filter's sizes over corners and prints the worst margin of every row; it writes a design file only where every row holds, or with `--best`, and is not finished |
 | `armgyrator paper` | prints the figures of `doc/paper_comparison.rst` |
 | `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
 | `make faults` | runs the planted faults through `signoff` |
