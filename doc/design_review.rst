@@ -39,8 +39,12 @@ First review
      - Rf and Rx become switched rppd ladders with a trim table chosen at
        27 C and held over temperature. The drift of g stays within 0.050,
        or temperature is compensated inside the block.
-     - The sizer's test on g at 0, 27 and 85 C for every code, and spec
-       ``q_loaded`` and ``gain`` through the ac bench. Neither is built.
+     - The sizer's rows of g at 0, 27 and 85 C for every code, and spec
+       ``q_loaded`` and ``gain`` through the ac bench. The rows are built
+       (``tests/test_sizer.py``), the ac bench is not. The study
+       ``doc/studies/g_drift.py`` (``doc/sizer.rst``) found a drift of 0.055
+       to 0.125 from 0 C to 85 C with Rf trimmed at 27 C, driven by gds of
+       M1 and its load, so the compensation inside the block is still due.
    * - R3
      - 2.3 GHz lies inside a code's -3 dB band only while Q stays below
        about 15, because a binary bank's top steps are 9 to 11%.
@@ -233,9 +237,11 @@ not built yet.
        at most 0.012, one Rf step at most 0.004 and one Rx step at most 3%,
        and the rest is margin. The search aims g at 27 C where the
        predicted dg/dT centres it.
-     - The sizer's tests and its check file ``design/bpf.check.csv``,
-       neither built. The window over temperature and supply stands in the
-       pending row ``armgyrator:sizer``.
+     - The sizer's rows of the split (``tests/test_sizer.py`` holds each
+       just inside and just past its limit). Its check file
+       ``design/bpf.check.csv`` is not built, and the window over
+       temperature and supply stands in the pending row
+       ``armgyrator:sizer``.
    * - R15
      - A magnitude response cannot tell a damped tank from an oscillating
        one. At x = 0.07, g = +0.03 and g = -0.17 give the same peak of
@@ -247,8 +253,11 @@ not built yet.
        ``out`` with ``in`` open. It then picks the Rx code for Q and gain,
        and rejects a code whose phase at the peak is near 180 degrees.
      - The ac bench and its trim search, with a test of the search on the
-       tank at g = -0.17. None is built, and the trim search stays open in
-       the pending row ``bpf:spec:q_loaded``.
+       tank at g = -0.17. Neither is built, and the trim search stays open
+       in the pending row ``bpf:spec:q_loaded``. The measure that the search
+       will use is built: ``tests/test_measure.py`` shows in ngspice that
+       the two tanks read the same peak and bandwidth from 50 ohm, while g
+       from Re(Y) with ``in`` open gives +0.03 and -0.17.
    * - R16
      - Ladder switches at mid-rail lose their drive. An NMOS of 10 um by
        0.13 um at 0.6 V rose from 1.02 kohm at 27 C and 1.2 V to 18.8 kohm
@@ -261,8 +270,10 @@ not built yet.
        code level and moves by only 14% at ss, 0 C and 1.08 V. The model
        and the drift budget carry the switch on-resistance over temperature
        and supply, and the ladders use long rppd segments.
-     - The Rf and Rx ladders, the sizer's check at 0 C and 1.08 V and the
-       crossings, none built. They stay open in the pending rows
+     - The switch model (``tests/test_switches.py``), which puts Ron at
+       ss, 0 C and 1.08 V 18% above tt, 27 C and 1.2 V against a separate
+       ``.op`` within 0.1%. The Rf and Rx ladders as cells, the sizer's check
+       at 0 C and 1.08 V and the crossings are not built. They stay open in the pending rows
        ``armgyrator:sizer``, which holds g from 1.08 V to 1.32 V, and
        ``armgyrator:crossings``.
    * - R17
