@@ -34,6 +34,11 @@ class DesignError(Exception):
     """A design file that cannot be used, with a one-line reason."""
 
 
+def to_grid(value):
+    """The nearest size on the drawing grid, in um."""
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
 def _on_grid(value):
     steps = value / GRID_UM
     return abs(steps - round(steps)) < 1e-6

@@ -125,49 +125,26 @@ def resistance(ladder, code, section, temp, switch_model, corner, vdd):
     return total
 
 
-class Builder:
-    """Collects nodes and stamps, then builds a nodal.Network."""
-
-    def __init__(self):
-        # The ladder replaces the gyrator cell's own feedback node
-        self.nodes = [name for name in nodal.NODES if name != "nfb"] + list(nodal.GATES)
-        self.stamps = []
-
-    def node(self, name):
-        if name not in self.nodes:
-            self.nodes.append(name)
-        return name
-
-    def add(self, kind, *arguments):
-        self.stamps.append((kind, arguments))
-
-    def build(self):
-        net = nodal.Network((*self.nodes, nodal.SUPPLY))
-        for kind, arguments in self.stamps:
-            getattr(net, kind)(*arguments)
-        return net
-
-
-def _ladder(builder, name, ladder, code, start, end, section, temp, switch_model, corner, vdd):
+def _ladder(net, name, ladder, code, start, end, section, temp, switch_model, corner, vdd):
     """Stamp a ladder between two nodes, with its tie to vss at the start."""
     tie = passives.resistor("rhigh", ladder.tie.w_um, ladder.tie.l_um, section, temp)
-    builder.add("conductance", start, GROUND, 1 / tie.r)
-    builder.add("capacitance", start, GROUND, tie.c_end)
+    net.conductance(start, GROUND, 1 / tie.r)
+    net.capacitance(start, GROUND, tie.c_end)
     parts = _bars(ladder, code, section, temp)
     here = start
     for index, (bar, switch) in enumerate(parts):
-        there = end if index == len(parts) - 1 else builder.node(f"{name}.{index + 1}")
-        builder.add("conductance", here, there, 1 / bar.r)
-        builder.add("capacitance", here, GROUND, bar.c_end)
-        builder.add("capacitance", there, GROUND, bar.c_end)
+        there = end if index == len(parts) - 1 else net.node(f"{name}.{index + 1}")
+        net.conductance(here, there, 1 / bar.r)
+        net.capacitance(here, GROUND, bar.c_end)
+        net.capacitance(there, GROUND, bar.c_end)
         if switch is not None:
             mos, on = switch
             state = (switch_model.on(corner, vdd, mos.w_um, mos.fingers) if on
                      else switch_model.off(corner, mos.w_um, mos.fingers))
             if on:
-                builder.add("conductance", here, there, 1 / state.r_on)
+                net.conductance(here, there, 1 / state.r_on)
             for node in (here, there):
-                builder.add("capacitance", node, GROUND, state.c_gate + state.c_bulk)
+                net.capacitance(node, GROUND, state.c_gate + state.c_bulk)
         here = there
 
 
@@ -175,40 +152,39 @@ def network(tank, op, corner, codes, switch_model, driven):
     """The tank's network at an operating point; driven puts 50 ohm from in to vss, else 1 Gohm."""
     section, cap = kit.PASSIVES[corner.res], kit.PASSIVES[corner.cap]
     temp, vdd = corner.temp, op.gyrator.vdd
-    builder = Builder()
+
+    # The ladder replaces the gyrator cell's own feedback node
+    net = nodal.Network((*(name for name in nodal.NODES if name != "nfb"), nodal.SUPPLY))
+    nodal.stamp_core(net, op)
     coupling = passives.cmim(tank.coupling.w_um, tank.coupling.l_um, cap, temp)
 
     # Rf ladder between its coupling capacitors
-    start, end = builder.node("rf.0"), builder.node("rf.end")
-    builder.add("capacitance", "n2", start, coupling)
-    builder.add("capacitance", end, "n3", coupling)
-    _ladder(builder, "rf", tank.rf, codes.rf, start, end, section, temp, switch_model, corner.name, vdd)
+    start, end = net.node("rf.0"), net.node("rf.end")
+    net.capacitance("n2", start, coupling)
+    net.capacitance(end, "n3", coupling)
+    _ladder(net, "rf", tank.rf, codes.rf, start, end, section, temp, switch_model, corner.name, vdd)
 
     # Rx ladder from in, and Cin to out
-    source, tail = builder.node("in"), builder.node("rx.end")
-    _ladder(builder, "rx", tank.rx, codes.rx, source, tail, section, temp, switch_model, corner.name, vdd)
-    builder.add("capacitance", tail, "out", passives.cmim(tank.cin.w_um, tank.cin.l_um, cap, temp))
-    builder.add("conductance", source, GROUND, 1 / (SOURCE_OHM if driven else OPEN_OHM))
+    source, tail = net.node("in"), net.node("rx.end")
+    _ladder(net, "rx", tank.rx, codes.rx, source, tail, section, temp, switch_model, corner.name, vdd)
+    net.capacitance(tail, "out", passives.cmim(tank.cin.w_um, tank.cin.l_um, cap, temp))
+    net.conductance(source, GROUND, 1 / (SOURCE_OHM if driven else OPEN_OHM))
 
     # Ca bank and load
     bank = tank.bank
-    builder.add("capacitance", "out", GROUND,
-                bank.fixed_count * passives.cmim(bank.fixed.w_um, bank.fixed.l_um, cap, temp))
+    net.capacitance("out", GROUND, bank.fixed_count * passives.cmim(bank.fixed.w_um, bank.fixed.l_um, cap, temp))
     hold = passives.resistor("rhigh", bank.hold.w_um, bank.hold.l_um, section, temp)
     for index, (unit, count, mos) in enumerate(zip(bank.units, bank.counts, bank.switches)):
-        plate = builder.node(f"ca.{index}")
-        builder.add("capacitance", "out", plate, count * passives.cmim(unit.w_um, unit.l_um, cap, temp))
-        builder.add("conductance", plate, GROUND, 1 / hold.r)
+        plate = net.node(f"ca.{index}")
+        net.capacitance("out", plate, count * passives.cmim(unit.w_um, unit.l_um, cap, temp))
+        net.conductance(plate, GROUND, 1 / hold.r)
         on = bool((codes.ca >> index) & 1)
         state = (switch_model.on(corner.name, vdd, mos.w_um, mos.fingers) if on
                  else switch_model.off(corner.name, mos.w_um, mos.fingers))
         if on:
-            builder.add("conductance", plate, GROUND, 1 / state.r_on)
-        builder.add("capacitance", plate, GROUND, state.c_gate + state.c_bulk)
-    builder.add("capacitance", "out", GROUND, LOAD_FARAD)
-
-    net = builder.build()
-    nodal.stamp_core(net, op)
+            net.conductance(plate, GROUND, 1 / state.r_on)
+        net.capacitance(plate, GROUND, state.c_gate + state.c_bulk)
+    net.capacitance("out", GROUND, LOAD_FARAD)
     return net
 
 

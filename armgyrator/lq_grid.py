@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import qmc
 
-from . import __version__, kit, nodal, spice, tables
+from . import __version__, design, kit, nodal, spice, tables
 from .netlist import environment, write_atomic
 
 GRID_FILE = Path("tests") / "cases" / "lq_grid.csv"
@@ -180,12 +180,10 @@ def _bias_device(current_a):
     return nodal.Mos(width, BIAS_L_UM, count)
 
 
-def _rf_bar(r_ohm, section="typ"):
-    """An rppd bar of RF_W_UM with about r_ohm at 27 C, its length on the drawing grid."""
-    heads = 2 * nodal.passives.resistor("rppd", RF_W_UM, 1.0, section, 27.0).r_heads
-    sheet = nodal.passives.resistor("rppd", RF_W_UM, 1.0, section, 27.0).r_body
-    length = max(0.5, (r_ohm - heads) / sheet)
-    return nodal.Bar(RF_W_UM, round(length / 0.005) * 0.005)
+def _rf_bar(r_ohm):
+    """An rppd bar of RF_W_UM with about r_ohm at typ and 27 C, its length on the drawing grid."""
+    shortest = design.LIMITS["rppd"]["l_um"][0]
+    return nodal.Bar(RF_W_UM, design.to_grid(max(shortest, nodal.passives.length_for("rppd", RF_W_UM, r_ohm))))
 
 
 def candidate(unit, index):
@@ -383,7 +381,8 @@ def report_rows(results):
     rows = []
     for r in results:
         row = {"point": r.point.name, "corner": r.point.corner, "frequency_ghz": f"{r.point.frequency_ghz:g}",
-               "l_sim_nh": f"{r.simulated[0] * 1e9:.4f}", "q_sim": f"{r.simulated[1]:.4f}", "apart": apart(r.simulated[1]) or ""}
+               "l_sim_nh": f"{r.simulated[0] * 1e9:.4f}", "q_sim": f"{r.simulated[1]:.4f}",
+               "apart": apart(r.simulated[1]) or ""}
         for label, predicted in (("nodal", r.nodal), ("paper", r.paper)):
             row[f"l_{label}_nh"] = f"{predicted[0] * 1e9:.4f}"
             row[f"q_{label}"] = f"{predicted[1]:.4f}"

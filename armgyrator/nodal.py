@@ -17,7 +17,6 @@ from . import kit, paper, passives
 from .tables import FINGER_UM, TableError
 
 NODES = ("out", "n2", "n3", "nfb", "vddf", "decap")
-GATES = ("m1.gate", "m2.gate", "load.gate", "sink.gate")
 GROUND = "vss"
 SUPPLY = "vdd"
 
@@ -177,11 +176,25 @@ class Network:
         self.g = np.zeros((size, size))
         self.c = np.zeros((size, size))
 
-    def _pairs(self, a, b):
-        return self.index.get(a), self.index.get(b)
+    def node(self, name):
+        """Add a node if it is new; return its name."""
+        if name != GROUND and name not in self.index:
+            self.index[name] = len(self.nodes)
+            self.nodes.append(name)
+            self.g = np.pad(self.g, ((0, 1), (0, 1)))
+            self.c = np.pad(self.c, ((0, 1), (0, 1)))
+        return name
+
+    def _row(self, name):
+        """The matrix index of a node, None for vss; a name never added is a mistake, not ground."""
+        if name == GROUND:
+            return None
+        if name not in self.index:
+            raise NodalError(f"node '{name}' is not in the network")
+        return self.index[name]
 
     def _add(self, matrix, a, b, value):
-        i, j = self._pairs(a, b)
+        i, j = self._row(a), self._row(b)
         if i is not None:
             matrix[i, i] += value
         if j is not None:
@@ -199,17 +212,17 @@ class Network:
     def transconductance(self, into, away, plus, minus, value):
         """A current value * (v(plus) - v(minus)) drawn from node into and delivered to node away."""
         for node, sign in ((into, 1.0), (away, -1.0)):
-            row = self.index.get(node)
+            row = self._row(node)
             if row is None:
                 continue
             for control, polarity in ((plus, 1.0), (minus, -1.0)):
-                column = self.index.get(control)
+                column = self._row(control)
                 if column is not None:
                     self.g[row, column] += sign * polarity * value
 
     def transistor(self, d, g, s, b, ss, inner):
         """A transistor whose charges and gm sit on the inner gate node behind its gate resistor."""
-        self.conductance(g, inner, 1 / ss.rg)
+        self.conductance(g, self.node(inner), 1 / ss.rg)
         g = inner
         self.transconductance(d, s, g, s, ss.gm)
         self.transconductance(d, s, b, s, ss.gmb)
@@ -226,11 +239,11 @@ class Network:
             off[("b", y)] = own[y] - sum(off[(x, y)] for x in "dgs" if x != y)
         own["b"] = sum(off[("b", y)] for y in "dgs")
         for x, node in zip(names, terminals):
-            row = self.index.get(node)
+            row = self._row(node)
             if row is None:
                 continue
             for y, other in zip(names, terminals):
-                column = self.index.get(other)
+                column = self._row(other)
                 if column is not None:
                     self.c[row, column] += own[x] if x == y else -off[(x, y)]
 
@@ -256,7 +269,7 @@ def stamp_core(net, op):
 
 def network(op, load=None):
     """The gyrator's network with vdd as a node, so that it can be driven or grounded."""
-    net = Network((*NODES, *GATES, SUPPLY))
+    net = Network((*NODES, SUPPLY))
     stamp_core(net, op)
 
     # Feedback path, with the bars' end capacitance to the substrate
@@ -296,16 +309,9 @@ def solve(net, omega, currents=None, supply=0.0):
     return dict(zip(nodes, solution))
 
 
-def _solve(net, omega, driven):
-    """Node voltages with vdd held at driven (0 or 1) and 1 A into out when vdd is grounded."""
-    if driven:
-        return solve(net, omega, supply=1.0)
-    return solve(net, omega, currents={"out": 1.0})
-
-
 def zin(op, frequency_hz):
     """The impedance at out with vdd grounded."""
-    return complex(_solve(network(op), 2 * math.pi * frequency_hz, driven=False)["out"])
+    return complex(solve(network(op), 2 * math.pi * frequency_hz, currents={"out": 1.0})["out"])
 
 
 def inductor(op, frequency_hz):
@@ -316,7 +322,7 @@ def inductor(op, frequency_hz):
 
 def supply_transfer(op, frequency_hz, load=None):
     """v(out)/v(vdd), complex, with out loaded as given."""
-    return complex(_solve(network(op, load), 2 * math.pi * frequency_hz, driven=True)["out"])
+    return complex(solve(network(op, load), 2 * math.pi * frequency_hz, supply=1.0)["out"])
 
 
 def paper_inductor(op):

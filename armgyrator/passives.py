@@ -122,6 +122,12 @@ def resistor(kind, w_um, l_um, corner_section, temp_c):
     return Resistor(r_body + r_heads, c_end, r_body, r_heads)
 
 
+def length_for(kind, w_um, ohm, corner_section="typ", temp_c=TNOM):
+    """The length in um of a straight bar of width w_um whose resistance is ohm."""
+    unit = resistor(kind, w_um, 1.0, corner_section, temp_c)
+    return (ohm - unit.r_heads) / unit.r_body
+
+
 def cmim(w_um, l_um, corner_section, temp_c):
     """cap_cmim's capacitance in farad at a cornerCAP section and temperature in C.
 

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from . import __version__, bias, filter as tank_model, kit, nodal, passives, spice, switches, tables
+from . import __version__, bias, design, filter as tank_model, kit, nodal, passives, spice, switches, tables
 from .netlist import write_atomic
 
 TARGETS_FILE = Path("design") / "bpf.targets.toml"
@@ -28,7 +28,6 @@ LIMITS_FILE = Path("signoff") / "bpf.limits.toml"
 DESIGN_FILE = Path("design") / "bpf.json"
 GENERATOR = "armgyrator size bpf"
 PROCESSES = ("tt", "ss", "ff")
-GRID_UM = 0.005
 SWITCH_JOBS = 3
 
 # Saturation voltage taken near and below threshold, about 4 kT/q
@@ -232,10 +231,6 @@ def servo_row(tau_s, path_gain, settle_hz, where):
 
 # Candidates
 
-def _grid(value):
-    return round(round(value / GRID_UM) * GRID_UM, 6)
-
-
 def _mos(fingers, l_um, targets):
     return nodal.Mos(fingers * targets["gyrator.finger_um"], l_um, int(fingers))
 
@@ -247,8 +242,7 @@ def _bias_device(current_a, targets):
     return nodal.Mos(count * finger, targets["gyrator.bias_l_um"], count)
 
 
-# Largest cmim side of the kit's generator, um
-PLATE_MAX_UM = 30.0
+PLATE_MIN_UM, PLATE_MAX_UM = design.LIMITS["cmim"]["w_um"]
 
 
 def _plates(farad):
@@ -256,7 +250,7 @@ def _plates(farad):
     largest = passives.cmim(PLATE_MAX_UM, PLATE_MAX_UM, "typ", 27.0)
     count = max(1, math.ceil(farad / largest))
     side = math.sqrt(farad / count / passives.cap_carea["typ"])
-    side = max(2.0, min(PLATE_MAX_UM, _grid(side)))
+    side = max(PLATE_MIN_UM, min(PLATE_MAX_UM, design.to_grid(side)))
     return nodal.Plate(side, side), count
 
 
@@ -315,49 +309,50 @@ class Context:
 
 # Bars shorter than SHORTEST_BAR_UM get a wider bar, up to the generator's widest
 SHORTEST_BAR_UM = 2.0
-LEAST_BAR_UM = 0.5
-WIDEST_BAR_UM = 20.0
+LEAST_BAR_UM = design.LIMITS["rppd"]["l_um"][0]
+WIDEST_BAR_UM = design.LIMITS["rppd"]["w_um"][1]
 
 
 def bar(kind, ohm, w_um=None):
     """A straight bar of about ohm at typ and 27 C, its width widened for short values."""
-    card = passives.KINDS[kind]
     if ohm <= 0:
         raise SizerError(f"a {kind} bar of {ohm:.3g} ohm cannot be drawn")
     width = w_um or 1.0
     for _ in range(8):
-        unit = passives.resistor(kind, width, 1.0, "typ", 27.0)
-        length = (ohm - unit.r_heads) / unit.r_body
+        length = passives.length_for(kind, width, ohm)
         if length >= SHORTEST_BAR_UM or width >= WIDEST_BAR_UM:
             break
-        width = min(WIDEST_BAR_UM, _grid(width * 2))
+        width = min(WIDEST_BAR_UM, design.to_grid(width * 2))
     if length < LEAST_BAR_UM:
         raise SizerError(f"a {kind} bar of {ohm:.3g} ohm would be {length:.3g} um long at {width:g} um wide, "
                          f"shorter than {LEAST_BAR_UM:g} um")
-    return tank_model.Segment(kind, width, _grid(length))
+    return tank_model.Segment(kind, width, design.to_grid(length))
 
 
 # Search proxy
 
-def _feedback(op, ohm, share, coupling_farad, section):
-    """The operating point with Rf as ohm (share of it rsil) at the corner, and the two couplers in series."""
-    body = passives.resistor("rppd", 1.0, 10.0, section, op.temp_c).r / passives.resistor("rppd", 1.0, 10.0, "typ", 27.0).r
-    silicide = passives.resistor("rsil", 1.0, 10.0, section, op.temp_c).r / passives.resistor("rsil", 1.0, 10.0, "typ", 27.0).r
-    r = ohm * ((1 - share) * body + share * silicide)
-    return replace(op, rf=passives.Resistor(r=r, c_end=op.rf.c_end, r_body=r, r_heads=0.0), cc_farad=coupling_farad / 2)
+def with_rf(op, ohm, share, section, coupling_farad=None):
+    """The operating point with Rf of ohm at typ and 27 C, a share of it rsil, at the corner's section
+    and temperature; coupling_farad, where given, is each of the two capacitors around it."""
+    ratio = {kind: passives.resistor(kind, 1.0, 10.0, section, op.temp_c).r
+             / passives.resistor(kind, 1.0, 10.0, "typ", 27.0).r for kind in ("rppd", "rsil")}
+    r = ohm * ((1 - share) * ratio["rppd"] + share * ratio["rsil"])
+    changed = replace(op, rf=passives.Resistor(r=r, c_end=op.rf.c_end, r_body=r, r_heads=0.0))
+    return changed if coupling_farad is None else replace(changed, cc_farad=coupling_farad / 2)
 
 
-def _g(op, frequency_hz):
+def loss(op, frequency_hz):
+    """1/Q of the inductor alone, NaN where it is not inductive."""
     inductance, quality = nodal.inductor(op, frequency_hz)
     if inductance <= 0:
         return math.nan
     return 1 / quality
 
 
-def trim_ohm(op, target, share, coupling_farad, section, frequency_hz, lowest=200.0, highest=6000.0):
+def trim_ohm(op, target, share, section, frequency_hz, coupling_farad=None, lowest=200.0, highest=6000.0):
     """(Rf, g there): where g falls through target on its way down, else where g is least."""
     def g_at(r):
-        return _g(_feedback(op, r, share, coupling_farad, section), frequency_hz)
+        return loss(with_rf(op, r, share, section, coupling_farad), frequency_hz)
 
     values = np.geomspace(lowest, highest, 48)
     gs = np.array([g_at(r) for r in values])
@@ -373,6 +368,15 @@ def trim_ohm(op, target, share, coupling_farad, section, frequency_hz, lowest=20
 PROXY_HZ = 2.1e9
 
 
+def conditions(ctx, circuit, process):
+    """(corner, vdd, where, operating point) at each temperature and supply of a process."""
+    t = ctx.targets
+    for temp in t["temperature.levels_c"]:
+        corner = ctx.corner(process, temp)
+        for vdd in t["supply.levels_v"]:
+            yield corner, vdd, f"{corner.name} {vdd:g} V", ctx.operating_point(circuit, process, temp, vdd)
+
+
 def proxy_rows(candidate, ctx):
     """Rows of the search: headroom and idd everywhere, and g at 2.1 GHz with Rf trimmed per process."""
     t = ctx.targets
@@ -384,22 +388,16 @@ def proxy_rows(candidate, ctx):
         trim_corner = ctx.corner(process, t["temperature.trim_c"])
         op = ctx.operating_point(circuit, process, t["temperature.trim_c"], t["supply.trim_v"])
         section = kit.PASSIVES[trim_corner.res]
-        ohm, reached = trim_ohm(op, centre, candidate.rsil_share, coupling, section, PROXY_HZ)
+        ohm, reached = trim_ohm(op, centre, candidate.rsil_share, section, PROXY_HZ, coupling)
         rows.append(Row("trim", f"{process} 27 C", reached, centre, "max", t["window.drift"]))
         gs = []
-        for temp in t["temperature.levels_c"]:
-            corner = ctx.corner(process, temp)
-            for vdd in t["supply.levels_v"]:
-                where = f"{corner.name} {vdd:g} V"
-                here = ctx.operating_point(circuit, process, temp, vdd)
-                rows += headroom_rows(here, where, t)
-                g = _g(_feedback(here, ohm, candidate.rsil_share, coupling, kit.PASSIVES[corner.res]), PROXY_HZ)
-                gs.append(g if math.isfinite(g) else math.inf)
-                rows.append(Row("g_window", where, g, 0, "min", 1) if not math.isfinite(g)
-                            else Row("g_window", where, min(g - t["window.g_low"], t["window.g_high"] - g),
-                                     0.0, "min", t["window.drift"]))
-                if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
-                    rows.append(idd_row(idd_ma(here, circuit, t), where, ctx.limits))
+        for corner, vdd, where, here in conditions(ctx, circuit, process):
+            rows += headroom_rows(here, where, t)
+            g = loss(with_rf(here, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), PROXY_HZ)
+            gs.append(g if math.isfinite(g) else math.inf)
+            rows += window_rows(g, where, t)
+            if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
+                rows.append(idd_row(idd_ma(here, circuit, t), where, ctx.limits))
         rows.append(Row("drift", process, max(gs) - min(gs), t["window.drift"], "max", t["window.drift"]))
     return rows
 
@@ -420,7 +418,7 @@ def _candidate(vector, targets):
     lengths = targets["gyrator.lengths_um"]
     length = lengths[min(len(lengths) - 1, int(vector[2] * len(lengths)))]
     return Candidate(fingers1, fingers2, length, round(vector[3], 6) * 1e-3, round(vector[4], 6) * 1e-3,
-                     _grid(vector[5]), round(vector[6], 3))
+                     design.to_grid(vector[5]), round(vector[6], 3))
 
 
 def search(ctx, progress=print):
@@ -521,12 +519,9 @@ def _offsets(ctx, candidate, circuit, process, ohm, coupling):
     """g at every temperature and supply less g at 27 C and 1.2 V, from the inductor alone at Rf = ohm."""
     t = ctx.targets
     gs = {}
-    for temp in t["temperature.levels_c"]:
-        corner = ctx.corner(process, temp)
-        for vdd in t["supply.levels_v"]:
-            op = ctx.operating_point(circuit, process, temp, vdd)
-            gs[(temp, vdd)] = _g(_feedback(op, ohm, candidate.rsil_share, coupling, kit.PASSIVES[corner.res]),
-                                 PROXY_HZ)
+    for corner, vdd, _, op in conditions(ctx, circuit, process):
+        gs[(corner.temp, vdd)] = loss(with_rf(op, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling),
+                                    PROXY_HZ)
     middle = gs[(t["temperature.trim_c"], t["supply.trim_v"])]
     return [value - middle for value in gs.values()]
 
@@ -544,14 +539,14 @@ def build(candidate, ctx, progress=print):
     aim, first = {}, {}
     for process in PROCESSES:
         section = kit.PASSIVES[ctx.corner(process, trim_c).res]
-        ohm, _ = trim_ohm(ops[process], centre, candidate.rsil_share, coupling, section, PROXY_HZ)
+        ohm, _ = trim_ohm(ops[process], centre, candidate.rsil_share, section, PROXY_HZ, coupling)
         offsets = _offsets(ctx, candidate, circuit, process, ohm, coupling)
         aim[process] = centre - (max(offsets) + min(offsets)) / 2
         first[process] = ohm
 
     # Bank from the tank's own capacitance at the binding corners
-    rx0 = _ladder(1000.0, [100.0] * int(t["ladders.rx_bits"]), 0.0, targets_width(t, "rx"), t)
-    base_rf = lambda ohm: _ladder(ohm, [], candidate.rsil_share, targets_width(t, "rf"), t)
+    rx0 = _ladder(1000.0, [100.0] * int(t["ladders.rx_bits"]), 0.0, t["ladders.rx_w_um"], t)
+    base_rf = lambda ohm: _ladder(ohm, [], candidate.rsil_share, t["ladders.rf_w_um"], t)
     cin = _plates(1.0e-12)[0]
     empty = _bank(20e-15, [20e-15] * int(t["bank.units"]), t)
     own = {}
@@ -584,7 +579,7 @@ def build(candidate, ctx, progress=print):
     bits = int(t["ladders.rf_bits"])
     base = 0.97 * min(needed)
     unit = (1.03 * max(needed) - base) / (2 ** bits - 1)
-    rf = _ladder(base, [unit * 2 ** k for k in range(bits)], candidate.rsil_share, targets_width(t, "rf"), t)
+    rf = _ladder(base, [unit * 2 ** k for k in range(bits)], candidate.rsil_share, t["ladders.rf_w_um"], t)
     progress(f"size bpf: Rf needed {min(needed):.0f} to {max(needed):.0f} ohm, base {base:.0f}, step {unit:.1f}")
 
     # Rx ladder for the x that balances Q and gain over the predicted g
@@ -601,8 +596,6 @@ CAP_WCS = 1.1
 CAP_BCS = 0.9
 
 
-def targets_width(targets, which):
-    return targets[f"ladders.{which}_w_um"]
 
 
 # The x that balances Q and gain at the top of the g window
@@ -618,7 +611,7 @@ def best_x(g_high, q_min, gain_min_db):
 def _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops, aim):
     t = ctx.targets
     x_aim = best_x(t["window.g_high"], ctx.limits.q_min, ctx.limits.gain_min_db)
-    width = targets_width(t, "rx")
+    width = t["ladders.rx_w_um"]
 
     def x_with(process, ohm, ca):
         rx = _ladder(ohm, [], 0.0, width, t)
@@ -671,40 +664,36 @@ def evaluate(ctx, candidate, circuit, tank, trim, progress=print):
     rows = []
     gs = {}
     for process in PROCESSES:
-        for temp in t["temperature.levels_c"]:
-            corner = ctx.corner(process, temp)
-            for vdd in t["supply.levels_v"]:
-                where = f"{corner.name} {vdd:g} V"
-                op = ctx.operating_point(circuit, process, temp, vdd)
-                rows += headroom_rows(op, where, t)
-                if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
-                    rows.append(idd_row(idd_ma(op, circuit, t), where, limits))
-                bands = []
-                for entry in trim[process]:
-                    codes = tank_model.Codes(entry["ca"], entry["rf"], entry["rx"])
-                    here = f"{where} ca {entry['ca']}"
-                    try:
-                        figures = tank_model.figures(tank, op, corner, codes, ctx.switches)
-                    except tank_model.FilterError as err:
-                        rows.append(Row("fc", here, -math.inf, 0.0, "min", 1.0))
-                        progress(f"size bpf: {here}: {err}")
-                        continue
-                    gs.setdefault((process, entry["ca"]), []).append(figures.g)
-                    rows += window_rows(figures.g, here, t)
-                    rows += loaded_rows(figures, here, limits)
-                    bands.append((figures.fc_hz, figures.q_loaded))
-                    if vdd == t["supply.trim_v"]:
-                        net = tank_model.network(tank, op, corner, codes, ctx.switches, driven=True)
-                        transfer = nodal.solve(net, 2 * math.pi * figures.fc_hz, supply=1.0)["out"]
-                        rows.append(psrr_row(complex(transfer), here, limits))
-                if process == "ff" and bands:
-                    rows.append(coverage_row("inband_1g9", limits.fc_lowest_max_ghz * 1e9, bands, where))
-                    rows.append(Row("fc_lowest", where, min(fc for fc, _ in bands) / 1e9,
-                                    limits.fc_lowest_max_ghz, "max", 0.1))
-                if process == "ss" and bands:
-                    rows.append(coverage_row("inband_2g3", limits.fc_highest_min_ghz * 1e9, bands, where))
-                    rows.append(Row("fc_highest", where, max(fc for fc, _ in bands) / 1e9,
-                                    limits.fc_highest_min_ghz, "min", 0.1))
+        for corner, vdd, where, op in conditions(ctx, circuit, process):
+            rows += headroom_rows(op, where, t)
+            if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
+                rows.append(idd_row(idd_ma(op, circuit, t), where, limits))
+            bands = []
+            for entry in trim[process]:
+                codes = tank_model.Codes(entry["ca"], entry["rf"], entry["rx"])
+                here = f"{where} ca {entry['ca']}"
+                try:
+                    figures = tank_model.figures(tank, op, corner, codes, ctx.switches)
+                except tank_model.FilterError as err:
+                    rows.append(Row("fc", here, -math.inf, 0.0, "min", 1.0))
+                    progress(f"size bpf: {here}: {err}")
+                    continue
+                gs.setdefault((process, entry["ca"]), []).append(figures.g)
+                rows += window_rows(figures.g, here, t)
+                rows += loaded_rows(figures, here, limits)
+                bands.append((figures.fc_hz, figures.q_loaded))
+                if vdd == t["supply.trim_v"]:
+                    net = tank_model.network(tank, op, corner, codes, ctx.switches, driven=True)
+                    transfer = nodal.solve(net, 2 * math.pi * figures.fc_hz, supply=1.0)["out"]
+                    rows.append(psrr_row(complex(transfer), here, limits))
+            if process == "ff" and bands:
+                rows.append(coverage_row("inband_1g9", limits.fc_lowest_max_ghz * 1e9, bands, where))
+                rows.append(Row("fc_lowest", where, min(fc for fc, _ in bands) / 1e9,
+                                limits.fc_lowest_max_ghz, "max", 0.1))
+            if process == "ss" and bands:
+                rows.append(coverage_row("inband_2g3", limits.fc_highest_min_ghz * 1e9, bands, where))
+                rows.append(Row("fc_highest", where, max(fc for fc, _ in bands) / 1e9,
+                                limits.fc_highest_min_ghz, "min", 0.1))
 
     # The window's split, per process and Ca code
     for process in PROCESSES:

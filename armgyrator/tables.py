@@ -92,6 +92,9 @@ FINGER_TOLERANCE = 1e-6
 EDGE = ("cgs", "cgd", "csb", "cdg", "csg")
 EDGE_NAMES = tuple(f"edge_{quantity}" for quantity in EDGE)
 
+# What a lookup finds at each grid node, in this order
+NODE_NAMES = ("vgs", *OUTPUTS, *EDGE_NAMES)
+
 # Quantities that grow exponentially in weak inversion are interpolated as logarithms
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 
@@ -425,35 +428,16 @@ class Table:
         interpolated across VDS and VSB. Nothing is extrapolated. The edge
         terms give the quantities at an even finger count of FINGER_UM fingers.
         """
-        for label, value in (("gm/ID", gm_id), ("VDS", vds), ("VSB", vsb), ("L", l_um)):
-            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
-                    or not math.isfinite(value):
-                raise TableError(f"{label} must be a finite number, not {value!r}")
-        term = self._finger_term(fingers)
-        c = self._corner_index(corner)
-        l = self._l_index(l_um)
-        for label, value, grid in (("VDS", vds, self.vds), ("VSB", vsb, self.vsb)):
-            if not grid[0] - 1e-12 <= value <= grid[-1] + 1e-12:
-                raise TableError(f"{label} = {value} V lies outside the table ({grid[0]:g} to {grid[-1]:g} V)")
-
-        names = ("vgs", *OUTPUTS, *EDGE_NAMES)
-        nodes = {name: np.empty((len(self.vsb), len(self.vds))) for name in names}
+        c, l, term = self._enter(corner, ("gm/ID", gm_id), l_um, vds, vsb, fingers)
+        nodes = np.empty((len(NODE_NAMES), len(self.vsb), len(self.vds)))
         for b in range(len(self.vsb)):
             for d in range(len(self.vds)):
                 point = self._at_node(c, l, b, d, gm_id)
-                for name in names:
-                    nodes[name][b, d] = point[name]
-
-        result = {"gm_id": float(gm_id)}
-        for name in names:
-            values = nodes[name]
-            logarithmic = name in LOGARITHMIC
-            if logarithmic:
-                values = np.log(values)
-            across = PchipInterpolator(self.vds, values, axis=1)(vds)
-            value = float(PchipInterpolator(self.vsb, across)(vsb))
-            result[name] = math.exp(value) if logarithmic else value
-        return self._with_edges(result, term)
+                nodes[:, b, d] = [math.log(point[name]) if name in LOGARITHMIC else point[name]
+                                  for name in NODE_NAMES]
+        result = self._across(nodes, vds, vsb, term)
+        result["gm_id"] = float(gm_id)
+        return result
 
     def at_density(self, corner, *, l_um, id_per_um, vds, vsb, fingers=None):
         """Quantities per um of width at a current density, VDS and VSB, and the VGS that gives them.
@@ -462,32 +446,38 @@ class Table:
         the logarithm of the current, which rises monotonically with VGS, and
         the quantities there are then interpolated across VDS and VSB like at().
         """
-        for label, value in (("ID/W", id_per_um), ("VDS", vds), ("VSB", vsb), ("L", l_um)):
+        c, l, term = self._enter(corner, ("ID/W", id_per_um), l_um, vds, vsb, fingers)
+        if id_per_um <= 0:
+            raise TableError(f"ID/W must be positive, not {id_per_um!r}")
+        target = math.log(id_per_um)
+        nodes = np.empty((len(NODE_NAMES), len(self.vsb), len(self.vds)))
+        for b in range(len(self.vsb)):
+            for d in range(len(self.vds)):
+                nodes[:, b, d] = self._at_node_density(c, l, b, d, target)
+        result = self._across(nodes, vds, vsb, term)
+        result["gm_id"] = result["gm"] / result["id"]
+        return result
+
+    def _enter(self, corner, entry, l_um, vds, vsb, fingers):
+        """Check a lookup's inputs; return the corner and length indices and the edge factor."""
+        for label, value in (entry, ("VDS", vds), ("VSB", vsb), ("L", l_um)):
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
                     or not math.isfinite(value):
                 raise TableError(f"{label} must be a finite number, not {value!r}")
-        if id_per_um <= 0:
-            raise TableError(f"ID/W must be positive, not {id_per_um!r}")
         term = self._finger_term(fingers)
         c = self._corner_index(corner)
         l = self._l_index(l_um)
         for label, value, grid in (("VDS", vds, self.vds), ("VSB", vsb, self.vsb)):
             if not grid[0] - 1e-12 <= value <= grid[-1] + 1e-12:
                 raise TableError(f"{label} = {value} V lies outside the table ({grid[0]:g} to {grid[-1]:g} V)")
+        return c, l, term
 
-        names = ("vgs", *OUTPUTS, *EDGE_NAMES)
-        target = math.log(id_per_um)
-        nodes = np.empty((len(names), len(self.vsb), len(self.vds)))
-        for b in range(len(self.vsb)):
-            for d in range(len(self.vds)):
-                nodes[:, b, d] = self._at_node_density(c, l, b, d, target)
-
+    def _across(self, nodes, vds, vsb, term):
+        """Node values (NODE_NAMES, VSB, VDS), logarithms where due, interpolated to one VDS and VSB."""
         across = PchipInterpolator(self.vds, nodes, axis=2)(vds)
         values = PchipInterpolator(self.vsb, across, axis=1)(vsb)
-        result = {}
-        for name, value in zip(names, values):
-            result[name] = math.exp(value) if name in LOGARITHMIC else float(value)
-        result["gm_id"] = result["gm"] / result["id"]
+        result = {name: math.exp(value) if name in LOGARITHMIC else float(value)
+                  for name, value in zip(NODE_NAMES, values)}
         return self._with_edges(result, term)
 
     def _curves(self, c, l, b, d):

@@ -29,7 +29,7 @@ First review
        The gyrator cell already brings ``vddf`` out as its own port.
      - Today, LVS of the gyrator in ``signoff run signoff/bpf.toml`` holds
        ``vddf`` apart from every other net, and ``nodal.py`` gives the
-       transfer from ``vdd`` to ``out`` at fc with the rail, within 0.03 dB
+       transfer from ``vdd`` to ``out`` at fc with the rail, within 0.04 dB
        of ngspice at three grid points (``tests/test_nodal.py``). The psrr
        bench and spec ``psrr_fc`` come with the rail and the sizer.
    * - R2

@@ -123,21 +123,19 @@ Results
 -------
 
 ``armgyrator lq-grid -j 2`` on the development machine simulated the 180
-points in 19.7 s of wall time and 0.63 core-minutes.
+points in 13.5 s of wall time and 0.44 core-minutes.
 
 ========================  =============  ===============  ===============
 predictor                 points hit     median error L   median error Q
 ========================  =============  ===============  ===============
-nodal model               179 of 180     0.02%            0.07%
-equations (7) and (8)     1 of 180       71%              83%
+nodal model               180 of 180     0.02%            0.07%
+equations (7) and (8)     1 of 180       71%              84%
 ========================  =============  ===============  ===============
 
-The nodal model's error lies below 0.11% in L and 0.33% in Q at nine points
-of ten. Five points have a simulated Q above 50, from 74 to 589, and the
-model hits all of them, with its largest Q error 6.8% at Q = 473. No point
-has a negative simulated Q. The one miss, p186, sits at its self-resonance,
-where L is 0.026 nH and Q is 0.004, so a small shift of the resonance is a
-large relative error. CI runs the whole grid in ``tests/test_lq_grid.py``,
+The nodal model's error lies below 0.12% in L and 0.34% in Q at nine points
+of ten. Five points have a simulated Q above 50, from 75 to 711, and the
+model hits all of them, with its largest Q error 7.9% at Q = 519. No point
+has a negative simulated Q. CI runs the whole grid in ``tests/test_lq_grid.py``,
 which prints the same lines and fails below 80%.
 
 The equations miss because the circuit's L comes mostly from Cgd, which they
@@ -154,12 +152,12 @@ filter's whole g window. Fed with the simulator's own operating-point values,
 the network came within 1% of ngspice's Q only with the transcapacitances
 and the gate resistance in.
 
-One point by hand
------------------
+One point worked through
+------------------------
 
 ``.venv/bin/python doc/studies/nodal_point.py p1182`` works the point p1182,
 a Q-enhanced point at tt, 27 C and 2.1 GHz. W1 is 288 um in 36 fingers, W2
-160 um in 20 fingers, L 0.13 um, I1 0.8387 mA, I2 2.0087 mA and Rf 952.5 ohm.
+160 um in 20 fingers, L 0.13 um, I1 0.8387 mA, I2 2.0087 mA and Rf 951.2 ohm.
 The tables give these values.
 
 ======  ========  =========  =========  =========  =========
@@ -170,13 +168,13 @@ M2      23.723    1.470      114.5      65.5       81.5
 load    5.802     0.206      148.8      33.7       78.7
 ======  ========  =========  =========  =========  =========
 
-With go1 = 0.894 + 0.206 = 1.100 mS, R go1 = 952.5 x 1.100e-3 = 1.048.
+With go1 = 0.894 + 0.206 = 1.100 mS, R go1 = 951.2 x 1.100e-3 = 1.047.
 
-Eq (7) gives L = Cgs2 (1 + R go1) / (gm1 gm2) = 114.5 fF x 2.048 /
-(15.717 mS x 23.723 mS) = 234.5e-15 / 3.729e-4 = 0.629 nH.
+Eq (7) gives L = Cgs2 (1 + R go1) / (gm1 gm2) = 114.5 fF x 2.047 /
+(15.717 mS x 23.723 mS) = 234.4e-15 / 3.729e-4 = 0.628 nH.
 
 Eq (8) gives Q = sqrt(gm2 Cgs1 (1 + R go1) / (gm1 Cgs2)) =
-sqrt(23.723 x 161.3 x 2.048 / (15.717 x 114.5)) = sqrt(4.355) = 2.09.
+sqrt(23.723 x 161.3 x 2.047 / (15.717 x 114.5)) = sqrt(4.352) = 2.09.
 
 The study then builds the nodal model up one part at a time.
 
@@ -186,10 +184,10 @@ network                                         L (nH)    Q
 M1 and M2 with gm and Cgs, Rf, Cc and Rb        0.323     14.98
 and gds and gmb, with the load's and sink's     0.583     1.88
 gds
-and Cgd, Cgb and the junctions, reciprocal      3.396     10.39
-and the transcapacitances                       3.287     14.95
-and the gate resistance, the whole model        3.301     15.11
-ngspice                                         3.301     15.07
+and Cgd, Cgb and the junctions, reciprocal      3.391     10.39
+and the transcapacitances                       3.281     14.96
+and the gate resistance, the whole model        3.296     15.11
+ngspice                                         3.296     15.08
 ==============================================  ========  ========
 
 Cgd, Cgb and the junctions raise L almost six-fold, to more than five times
@@ -210,9 +208,9 @@ resistor through 1 F, so that it leaves the bias alone.
 =======  ======  =========  ============  ============  ============
 point    corner  frequency  Q (ngspice)   model (dB)    ngspice (dB)
 =======  ======  =========  ============  ============  ============
-p000     tt      1.9 GHz    1.2           -24.12        -24.12
-p004     ss      2.1 GHz    2.0           -25.20        -25.23
-p982     ss      1.9 GHz    589           -3.61         -3.60
+p000     tt      1.9 GHz    1.2           -23.33        -23.33
+p004     ss      2.1 GHz    2.1           -22.73        -22.76
+p982     ss      1.9 GHz    711           -3.71         -3.69
 =======  ======  =========  ============  ============  ============
 
 The test allows 1 dB. These transfers are far from the 20 dB of supply

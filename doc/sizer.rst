@@ -78,7 +78,7 @@ Drift of g over temperature
 The question that decides the design is whether the tank's own loss g can
 stay between +0.005 and +0.029 from 0 C to 85 C with Rf trimmed at 27 C. The
 study ``.venv/bin/python doc/studies/g_drift.py`` takes the five points of
-the L and Q grid whose simulated Q exceeds 50, all at ss, trims Rf at 27 C
+the L and Q grid whose Q in the model exceeds 50, all at ss, trims Rf at 27 C
 to g = 0.017 with the inductor alone, and computes g at 0 C and 85 C. It
 tries three ways of cancelling the drift: the constant-gm bias of the plan,
 fixed currents or a fixed I1 instead, and a share of rsil in Rf.
@@ -101,8 +101,8 @@ to 0.036 against fixed currents, and half of Rf in rsil another 0.003 to
 0.016. Near the peak of Q, g hardly depends on Rf, so a temperature
 coefficient of Rf cannot cancel much. The same study puts the values of
 27 C back one at a time at 85 C. The gds of M1 and of its load, which rise
-by 10% and 15% at constant gm, account for 0.042 of the 0.058 that g gains
-at p1111. The plain circuit therefore cannot hold the window, and
+by 11% and 24% at constant gm, account for 0.054 of the 0.068 that g gains
+at p982. The plain circuit therefore cannot hold the window, and
 armgyrator:sizer stays on ``signoff/pending`` with this figure. The
 compensation must act on the conductance at ``n2``.
 

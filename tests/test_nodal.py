@@ -75,7 +75,7 @@ def test_supply_transfer_of_the_rail_alone():
     # With no device out hangs on its tank alone, so the rail's ripple must not reach it
     assert abs(transfer) < 1e-6
     net = nodal.network(op, tank)
-    vddf = nodal._solve(net, 2 * math.pi * frequency, driven=True)["vddf"]
+    vddf = nodal.solve(net, 2 * math.pi * frequency, supply=1.0)["vddf"]
     assert vddf == pytest.approx(shunt / (40.0 + shunt), rel=1e-4)
 
 
