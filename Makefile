@@ -7,7 +7,8 @@ INSTALLED = $(VENV)/installed
 CELLS = gyrator
 JOBS ?= 2
 
-.PHONY: all setup netlist build-netlist layout tables check-tables lq-grid check-guard signoff faults test clean
+.PHONY: all setup netlist build-netlist layout tables check-tables lq-grid size check-size bench-sizer check-guard \
+	signoff faults test clean
 
 all: build-netlist layout
 
@@ -42,6 +43,20 @@ check-tables: $(INSTALLED)
 # Score of the nodal model on the L and Q grid; the tests run the same grid
 lq-grid: $(INSTALLED)
 	$(ARMGYRATOR) lq-grid -j $(JOBS)
+
+# Committed design of the filter and its check in ngspice
+size: $(INSTALLED)
+	$(ARMGYRATOR) size bpf --best --check -j $(JOBS)
+
+# The sizer run again, held to the committed design and check
+check-size: $(INSTALLED)
+	$(ARMGYRATOR) size bpf --best --check -j $(JOBS) --into build/size
+	cmp design/bpf.json build/size/bpf.json
+	cmp design/bpf.check.csv build/size/bpf.check.csv
+
+# Runs and time of the sizer against a search with ngspice in the loop
+bench-sizer: $(INSTALLED)
+	$(PYTHON) doc/studies/bench_sizer.py
 
 check-guard: layout
 	$(PYTHON_EXE) armgyrator/checks/guard_ring.py build/gds/gyrator.gds

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import (bias, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal, paper_study,
+from . import (bias, check, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal, paper_study,
                passives, sizer, spice, switches, tables)
 
 
@@ -55,12 +55,17 @@ def _lq_grid(args):
 def _size(args):
     if args.block != "bpf":
         raise sizer.SizerError(f"the sizer knows the block bpf only, not '{args.block}'")
-    path, rows, wall, core_minutes, runs = sizer.size(into=args.into, best=args.best)
+    folder, rows, missed, wall, core_minutes, runs = sizer.size(
+        into=args.into, best=args.best, check_jobs=args.jobs if args.check else None)
     for name, row in sorted(sizer.worst_by_name(rows).items()):
         state = "holds" if row.holds else "UNMET"
         print(f"size bpf: {name:16s} {state:5s} worst {row.value:.5g} against {row.limit:.5g} at {row.where}, "
               f"margin {row.margin:+.3f}")
-    print(f"wrote {path}")
+    print(f"wrote {folder / sizer.DESIGN_FILE.name}")
+    if args.check:
+        for line in missed:
+            print(f"size bpf --check: UNMET {line}")
+        print(f"size bpf --check: {len(missed)} unmet; wrote {folder / check.CHECK_FILE.name}")
     print(f"size bpf: {wall:.1f} s wall, {core_minutes:.2f} core-minutes, {runs} ngspice runs")
     return 0
 
@@ -107,6 +112,10 @@ def parser():
     command.add_argument("--into", metavar="DIR", help="folder for the design file (default design)")
     command.add_argument("--best", action="store_true",
                          help="write the best design even where rows stay unmet, and list them in the file")
+    command.add_argument("--check", action="store_true",
+                         help=f"trim, hold and simulate the design in ngspice and write {check.CHECK_FILE.name}")
+    command.add_argument("-j", "--jobs", type=int, default=1, metavar="N",
+                         help="check decks run in parallel, one ngspice thread each (default 1)")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("paper", help="print the paper's figures as recomputed from its own numbers")
@@ -121,7 +130,7 @@ def main(argv=None):
     except (design.DesignError, kit.KitError, layout.LayoutError, spice.SpiceError,
             tables.TableError, lq_grid.GridError, nodal.NodalError, passives.PassiveError,
             sizer.SizerError, bias.BiasError, tank_model.FilterError, switches.SwitchError,
-            measure.MeasureError) as err:
+            measure.MeasureError, check.CheckError) as err:
         print(f"armgyrator {args.command}: {err}", file=sys.stderr)
         return 1
 

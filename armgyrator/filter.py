@@ -32,24 +32,33 @@ class FilterError(Exception):
 
 @dataclass(frozen=True)
 class Segment:
-    """One resistor bar of a ladder."""
+    """Equal resistor bars of a ladder in series, one bar unless a value needs more than the longest."""
     kind: str
     w_um: float
     l_um: float
+    count: int = 1
 
 
 @dataclass(frozen=True)
 class Ladder:
-    """A fixed base and switched steps in series, at ground potential.
+    """A base in series with one segment that switched steps shunt, at ground potential.
 
-    A code bit of 1 turns a step's switch off, so that the step adds to the
-    ladder; the switches are driven inverted, and with every code bit low
-    the ladder is at its smallest.
+    Each step is a bar in series with its switch, across the shunted segment.
+    A code bit of 1 turns a step's switch off and takes its shunt away, so the
+    ladder grows. With every code bit low it is at its smallest. A ladder
+    without steps has no shunted segment.
     """
     base: tuple
+    across: Segment | None
     steps: tuple
     switches: tuple  # nodal.Mos of each step's switch
     tie: nodal.Bar  # rhigh from the ladder to vss
+
+    def __post_init__(self):
+        if len(self.steps) != len(self.switches):
+            raise FilterError(f"a ladder has {len(self.steps)} steps and {len(self.switches)} switches")
+        if self.steps and self.across is None:
+            raise FilterError("a ladder with steps needs the segment that they shunt")
 
     def bits(self):
         return len(self.steps)
@@ -72,7 +81,8 @@ class Bank:
 @dataclass(frozen=True)
 class Tank:
     gyrator: nodal.Gyrator
-    coupling: nodal.Plate  # each of the two capacitors around the Rf ladder
+    coupling: nodal.Plate  # plate of each of the two capacitors around the Rf ladder
+    coupling_count: int  # plates in parallel in each of them
     rf: Ladder
     rx: Ladder
     cin: nodal.Plate
@@ -104,25 +114,31 @@ class Figures:
         return 20 * math.log10(self.x / total) if total > 0 and self.x > 0 else -math.inf
 
 
-def _bars(ladder, code, section, temp):
-    """The ladder's bars and switch states for a code, in order along the ladder."""
-    parts = [(passives.resistor(s.kind, s.w_um, s.l_um, section, temp), None) for s in ladder.base]
-    for index, (step, switch) in enumerate(zip(ladder.steps, ladder.switches)):
-        bar = passives.resistor(step.kind, step.w_um, step.l_um, section, temp)
-        parts.append((bar, (switch, not (code >> index) & 1)))
-    return parts
+def _resistor(segment, section, temp):
+    one = passives.resistor(segment.kind, segment.w_um, segment.l_um, section, temp)
+    n = segment.count
+    return passives.Resistor(r=one.r * n, c_end=one.c_end * n, r_body=one.r_body * n, r_heads=one.r_heads * n)
+
+
+def _branches(ladder, code, section, temp, switch_model, corner, vdd):
+    """Each step's bar and its switch, on or off, with the switch's state."""
+    for index, (step, mos) in enumerate(zip(ladder.steps, ladder.switches)):
+        on = not (code >> index) & 1
+        state = switch_model.on(corner, vdd, mos.w_um, mos.fingers) if on else switch_model.off(corner, mos.w_um,
+                                                                                                  mos.fingers)
+        yield _resistor(step, section, temp), on, state
 
 
 def resistance(ladder, code, section, temp, switch_model, corner, vdd):
     """The ladder's resistance at DC for a code, the switches' on-resistance included."""
-    total = 0.0
-    for bar, switch in _bars(ladder, code, section, temp):
-        if switch is None or not switch[1]:
-            total += bar.r
-        else:
-            on = switch_model.on(corner, vdd, switch[0].w_um, switch[0].fingers)
-            total += bar.r * on.r_on / (bar.r + on.r_on)
-    return total
+    total = sum(_resistor(s, section, temp).r for s in ladder.base)
+    if ladder.across is None:
+        return total
+    conductance = 1 / _resistor(ladder.across, section, temp).r
+    for bar, on, state in _branches(ladder, code, section, temp, switch_model, corner, vdd):
+        if on:
+            conductance += 1 / (bar.r + state.r_on)
+    return total + 1 / conductance
 
 
 def _ladder(net, name, ladder, code, start, end, section, temp, switch_model, corner, vdd):
@@ -130,22 +146,32 @@ def _ladder(net, name, ladder, code, start, end, section, temp, switch_model, co
     tie = passives.resistor("rhigh", ladder.tie.w_um, ladder.tie.l_um, section, temp)
     net.conductance(start, GROUND, 1 / tie.r)
     net.capacitance(start, GROUND, tie.c_end)
-    parts = _bars(ladder, code, section, temp)
+
+    def bar(a, b, resistor):
+        net.conductance(a, b, 1 / resistor.r)
+        net.capacitance(a, GROUND, resistor.c_end)
+        net.capacitance(b, GROUND, resistor.c_end)
+
+    # Base in series
     here = start
-    for index, (bar, switch) in enumerate(parts):
-        there = end if index == len(parts) - 1 else net.node(f"{name}.{index + 1}")
-        net.conductance(here, there, 1 / bar.r)
-        net.capacitance(here, GROUND, bar.c_end)
-        net.capacitance(there, GROUND, bar.c_end)
-        if switch is not None:
-            mos, on = switch
-            state = (switch_model.on(corner, vdd, mos.w_um, mos.fingers) if on
-                     else switch_model.off(corner, mos.w_um, mos.fingers))
-            if on:
-                net.conductance(here, there, 1 / state.r_on)
-            for node in (here, there):
-                net.capacitance(node, GROUND, state.c_gate + state.c_bulk)
+    for index, segment in enumerate(ladder.base):
+        last = index == len(ladder.base) - 1 and ladder.across is None
+        there = end if last else net.node(f"{name}.{index + 1}")
+        bar(here, there, _resistor(segment, section, temp))
         here = there
+    if ladder.across is None:
+        return
+
+    # Shunted segment and its switched steps
+    bar(here, end, _resistor(ladder.across, section, temp))
+    for index, (resistor, on, state) in enumerate(_branches(ladder, code, section, temp, switch_model, corner,
+                                                           vdd)):
+        middle = net.node(f"{name}.step{index}")
+        bar(here, middle, resistor)
+        if on:
+            net.conductance(middle, end, 1 / state.r_on)
+        for node in (middle, end):
+            net.capacitance(node, GROUND, state.c_gate + state.c_bulk)
 
 
 def network(tank, op, corner, codes, switch_model, driven):
@@ -156,12 +182,13 @@ def network(tank, op, corner, codes, switch_model, driven):
     # The ladder replaces the gyrator cell's own feedback node
     net = nodal.Network((*(name for name in nodal.NODES if name != "nfb"), nodal.SUPPLY))
     nodal.stamp_core(net, op)
-    coupling = passives.cmim(tank.coupling.w_um, tank.coupling.l_um, cap, temp)
+    coupling = tank.coupling_count * passives.cmim(tank.coupling.w_um, tank.coupling.l_um, cap, temp)
 
-    # Rf ladder between its coupling capacitors
+    # Rf ladder between its coupling capacitors. It starts at n3, so that the switches' capacitance sits
+    # on the n2 side, where it moves g about half as much as beside the gate of M2.
     start, end = net.node("rf.0"), net.node("rf.end")
-    net.capacitance("n2", start, coupling)
-    net.capacitance(end, "n3", coupling)
+    net.capacitance("n3", start, coupling)
+    net.capacitance(end, "n2", coupling)
     _ladder(net, "rf", tank.rf, codes.rf, start, end, section, temp, switch_model, corner.name, vdd)
 
     # Rx ladder from in, and Cin to out

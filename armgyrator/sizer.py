@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from . import __version__, bias, design, filter as tank_model, kit, nodal, passives, spice, switches, tables
+from . import __version__, bias, check, design, filter as tank_model, kit, nodal, passives, spice, switches, tables
 from .netlist import write_atomic
 
 TARGETS_FILE = Path("design") / "bpf.targets.toml"
@@ -97,19 +97,22 @@ TARGET_KEYS = (
     "window.g_low", "window.g_high", "window.drift", "window.rf_step", "window.rx_step",
     "headroom.servo_v", "headroom.saturation_v", "budget.typical_ma", "budget.bias_ma",
     "rail.r_ohm", "rail.decap_pf", "rail.damping_ohm", "rail.rc_ns", "servo.path_gain", "servo.settle_hz",
-    "gyrator.n2_v", "gyrator.finger_um", "gyrator.lengths_um", "gyrator.w1_um", "gyrator.w2_um",
-    "gyrator.i1_ma", "gyrator.i2_ma", "gyrator.bias_l_um", "gyrator.bias_density_ua_um",
-    "gyrator.rb.w_um", "gyrator.rb.l_um", "ladders.rf_bits", "ladders.rx_bits", "ladders.rf_w_um",
-    "ladders.rx_w_um", "ladders.switch.w_um", "ladders.switch.l_um", "ladders.switch.fingers",
+    "gyrator.n2_v", "gyrator.finger_um", "gyrator.m1_lengths_um", "gyrator.m2_lengths_um", "gyrator.w1_um",
+    "gyrator.w2_um", "gyrator.i1_ma", "gyrator.i2_ma", "gyrator.coupling_pf", "gyrator.bias_l_um",
+    "gyrator.bias_density_ua_um", "gyrator.rb.w_um", "gyrator.rb.l_um", "ladders.rf_bits", "ladders.rx_bits",
+    "ladders.rf_w_um", "ladders.rx_w_um", "ladders.switch.l_um", "ladders.switch.ron_share",
     "ladders.tie.w_um", "ladders.tie.l_um", "ladders.rsil_share", "bank.units", "bank.switch.w_um",
     "bank.switch.l_um", "bank.switch.fingers", "bank.hold.w_um", "bank.hold.l_um",
-    "search.seed", "search.population", "search.generations",
+    "search.seed", "search.population", "search.generations", "search.start.w1_um", "search.start.w2_um",
+    "search.start.l1_um", "search.start.l2_um", "search.start.i1_ma", "search.start.i2_ma",
+    "search.start.coupling_pf", "search.start.rsil_share",
 )
 
 
 # Targets that are lists; every other target is one number
-TARGET_LISTS = {"supply.levels_v": None, "temperature.levels_c": None, "gyrator.lengths_um": None,
-                "gyrator.w1_um": 2, "gyrator.w2_um": 2, "gyrator.i1_ma": 2, "gyrator.i2_ma": 2,
+TARGET_LISTS = {"supply.levels_v": None, "temperature.levels_c": None, "gyrator.m1_lengths_um": None,
+                "gyrator.m2_lengths_um": None, "gyrator.w1_um": 2, "gyrator.w2_um": 2, "gyrator.i1_ma": 2,
+                "gyrator.i2_ma": 2, "gyrator.coupling_pf": 2,
                 "ladders.rsil_share": 2, "servo.path_gain": 2}
 
 
@@ -259,19 +262,25 @@ class Candidate:
     """The variables of the search, at tt, 27 C and 1.2 V."""
     fingers1: int
     fingers2: int
-    l_um: float
+    l1_um: float
+    l2_um: float
     i1_a: float
     i2_a: float
-    coupling_um: float
+    coupling_pf: float
     rsil_share: float
+
+    def coupling(self):
+        """The plate and count of each coupling capacitor, and its capacitance at typ and 27 C."""
+        plate, count = _plates(self.coupling_pf * 1e-12)
+        return plate, count, count * passives.cmim(plate.w_um, plate.l_um, "typ", 27.0)
 
 
 def gyrator(candidate, targets):
     return nodal.Gyrator(
-        m1=_mos(candidate.fingers1, candidate.l_um, targets), m2=_mos(candidate.fingers2, candidate.l_um, targets),
+        m1=_mos(candidate.fingers1, candidate.l1_um, targets), m2=_mos(candidate.fingers2, candidate.l2_um, targets),
         load=_bias_device(candidate.i1_a, targets), sink=_bias_device(candidate.i2_a, targets),
         i1_a=candidate.i1_a, i2_a=candidate.i2_a, rf=nodal.Bar(targets["ladders.rf_w_um"], 4.0),
-        cc=nodal.Plate(candidate.coupling_um, candidate.coupling_um),
+        cc=candidate.coupling()[0],
         rb=nodal.Bar(targets["gyrator.rb.w_um"], targets["gyrator.rb.l_um"]),
         rail=nodal.Rail(targets["rail.r_ohm"], targets["rail.decap_pf"] * 1e-12, targets["rail.damping_ohm"]),
         n2_v=targets["gyrator.n2_v"], vdd=targets["supply.trim_v"])
@@ -314,7 +323,8 @@ WIDEST_BAR_UM = design.LIMITS["rppd"]["w_um"][1]
 
 
 def bar(kind, ohm, w_um=None):
-    """A straight bar of about ohm at typ and 27 C, its width widened for short values."""
+    """Bars of about ohm at typ and 27 C: the width widened for short values, and equal bars in series for
+    values longer than the generator's longest bar."""
     if ohm <= 0:
         raise SizerError(f"a {kind} bar of {ohm:.3g} ohm cannot be drawn")
     width = w_um or 1.0
@@ -326,7 +336,13 @@ def bar(kind, ohm, w_um=None):
     if length < LEAST_BAR_UM:
         raise SizerError(f"a {kind} bar of {ohm:.3g} ohm would be {length:.3g} um long at {width:g} um wide, "
                          f"shorter than {LEAST_BAR_UM:g} um")
-    return tank_model.Segment(kind, width, design.to_grid(length))
+    count = math.ceil(length / LONGEST_BAR_UM)
+    if count > 1:
+        length = passives.length_for(kind, width, ohm / count)
+    return tank_model.Segment(kind, width, design.to_grid(length), count)
+
+
+LONGEST_BAR_UM = design.LIMITS["rppd"]["l_um"][1]
 
 
 # Search proxy
@@ -365,7 +381,8 @@ def trim_ohm(op, target, share, section, frequency_hz, coupling_farad=None, lowe
     return float(values[least]), float(finite[least])
 
 
-PROXY_HZ = 2.1e9
+# The search trims Rf at each end of the band on its own, as the trim table does per Ca code
+PROXY_HZ = (1.9e9, 2.3e9)
 
 
 def conditions(ctx, circuit, process):
@@ -378,27 +395,34 @@ def conditions(ctx, circuit, process):
 
 
 def proxy_rows(candidate, ctx):
-    """Rows of the search: headroom and idd everywhere, and g at 2.1 GHz with Rf trimmed per process."""
+    """Rows of the search: headroom and idd everywhere, and g at each end of the band with Rf trimmed per
+    process."""
     t = ctx.targets
     circuit = gyrator(candidate, t)
-    coupling = passives.cmim(candidate.coupling_um, candidate.coupling_um, "typ", 27.0)
+    coupling = candidate.coupling()[2]
     centre = (t["window.g_low"] + t["window.g_high"]) / 2
     rows = []
     for process in PROCESSES:
         trim_corner = ctx.corner(process, t["temperature.trim_c"])
         op = ctx.operating_point(circuit, process, t["temperature.trim_c"], t["supply.trim_v"])
         section = kit.PASSIVES[trim_corner.res]
-        ohm, reached = trim_ohm(op, centre, candidate.rsil_share, section, PROXY_HZ, coupling)
-        rows.append(Row("trim", f"{process} 27 C", reached, centre, "max", t["window.drift"]))
-        gs = []
+        trims = []
+        for frequency in PROXY_HZ:
+            ohm, reached = trim_ohm(op, centre, candidate.rsil_share, section, frequency, coupling)
+            rows.append(Row("trim", f"{process} 27 C {frequency / 1e9:g} GHz", reached, centre, "max",
+                            t["window.drift"]))
+            trims.append((frequency, ohm, []))
         for corner, vdd, where, here in conditions(ctx, circuit, process):
             rows += headroom_rows(here, where, t)
-            g = loss(with_rf(here, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), PROXY_HZ)
-            gs.append(g if math.isfinite(g) else math.inf)
-            rows += window_rows(g, where, t)
+            for frequency, ohm, gs in trims:
+                g = loss(with_rf(here, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), frequency)
+                gs.append(g if math.isfinite(g) else math.inf)
+                rows += window_rows(g, f"{where} {frequency / 1e9:g} GHz", t)
             if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
                 rows.append(idd_row(idd_ma(here, circuit, t), where, ctx.limits))
-        rows.append(Row("drift", process, max(gs) - min(gs), t["window.drift"], "max", t["window.drift"]))
+        for frequency, _, gs in trims:
+            rows.append(Row("drift", f"{process} {frequency / 1e9:g} GHz", max(gs) - min(gs), t["window.drift"],
+                            "max", t["window.drift"]))
     return rows
 
 
@@ -415,17 +439,45 @@ def _candidate(vector, targets):
     finger = targets["gyrator.finger_um"]
     fingers1 = max(2, 2 * round(vector[0] / (2 * finger)))
     fingers2 = max(2, 2 * round(vector[1] / (2 * finger)))
-    lengths = targets["gyrator.lengths_um"]
-    length = lengths[min(len(lengths) - 1, int(vector[2] * len(lengths)))]
-    return Candidate(fingers1, fingers2, length, round(vector[3], 6) * 1e-3, round(vector[4], 6) * 1e-3,
-                     design.to_grid(vector[5]), round(vector[6], 3))
+
+    def pick(lengths, where):
+        return lengths[min(len(lengths) - 1, int(where * len(lengths)))]
+
+    return Candidate(fingers1, fingers2, pick(targets["gyrator.m1_lengths_um"], vector[2]),
+                     pick(targets["gyrator.m2_lengths_um"], vector[3]), round(vector[4], 6) * 1e-3,
+                     round(vector[5], 6) * 1e-3, round(vector[6], 2), round(vector[7], 3))
+
+
+def _position(lengths, l_um):
+    """Where a length sits on the search's axis of a length list, the middle of its share."""
+    for index, value in enumerate(lengths):
+        if abs(value - l_um) < 1e-9:
+            return (index + 0.5) / len(lengths)
+    raise SizerError(f"the search's start length {l_um:g} um is not one of {lengths}")
+
+
+def start_vector(targets):
+    """The search's start as a vector of its variables."""
+    start = lambda name: targets[f"search.start.{name}"]
+    return [start("w1_um"), start("w2_um"), _position(targets["gyrator.m1_lengths_um"], start("l1_um")),
+            _position(targets["gyrator.m2_lengths_um"], start("l2_um")), start("i1_ma"), start("i2_ma"),
+            start("coupling_pf"), start("rsil_share")]
+
+
+VARIABLES = 8
+
+
+def search_size(targets):
+    """Candidates that the search draws: its population and each generation's."""
+    return int(targets["search.population"]) * VARIABLES * (int(targets["search.generations"]) + 1)
 
 
 def search(ctx, progress=print):
     """Differential evolution over the candidate's variables; return (best candidate, its worst margin)."""
     t = ctx.targets
-    bounds = [tuple(t["gyrator.w1_um"]), tuple(t["gyrator.w2_um"]), (0.0, 1.0), tuple(t["gyrator.i1_ma"]),
-              tuple(t["gyrator.i2_ma"]), (10.0, 30.0), tuple(t["ladders.rsil_share"])]
+    bounds = [tuple(t["gyrator.w1_um"]), tuple(t["gyrator.w2_um"]), (0.0, 1.0), (0.0, 1.0),
+              tuple(t["gyrator.i1_ma"]), tuple(t["gyrator.i2_ma"]), tuple(t["gyrator.coupling_pf"]),
+              tuple(t["ladders.rsil_share"])]
     seen = {}
 
     def objective(vector):
@@ -443,7 +495,7 @@ def search(ctx, progress=print):
     population = int(t["search.population"])
     result = differential_evolution(objective, bounds, seed=int(t["search.seed"]), popsize=population,
                                     maxiter=int(t["search.generations"]), polish=False, tol=0, init="latinhypercube",
-                                    updating="immediate")
+                                    updating="immediate", x0=start_vector(t))
     best = _candidate(result.x, t)
     progress(f"size bpf: search done, {ctx.evaluations} candidates, best worst margin {seen[best]:+.3f}")
     return best, seen[best]
@@ -454,21 +506,78 @@ def search(ctx, progress=print):
 CODES = 8
 
 
-def _tank(circuit, coupling_um, rf, rx, cin, bank):
-    return tank_model.Tank(gyrator=circuit, coupling=nodal.Plate(coupling_um, coupling_um), rf=rf, rx=rx,
-                           cin=cin, bank=bank)
+def _tank(circuit, candidate, rf, rx, cin, bank):
+    plate, count, _ = candidate.coupling()
+    return tank_model.Tank(gyrator=circuit, coupling=plate, coupling_count=count, rf=rf, rx=rx, cin=cin, bank=bank)
 
 
-def _ladder(total_base, steps_ohm, share, width, targets):
-    base = []
+def _tie(targets):
+    return nodal.Bar(targets["ladders.tie.w_um"], targets["ladders.tie.l_um"])
+
+
+def _base(ohm, share, width, targets):
+    """A ladder of one fixed value without steps, a share of it rsil."""
+    segments = []
     if share > 0:
-        base.append(bar("rsil", total_base * share, None))
-    base.append(bar("rppd", total_base * (1 - share), width))
-    switch = nodal.Mos(targets["ladders.switch.w_um"], targets["ladders.switch.l_um"],
-                       int(targets["ladders.switch.fingers"]))
-    tie = nodal.Bar(targets["ladders.tie.w_um"], targets["ladders.tie.l_um"])
-    return tank_model.Ladder(base=tuple(base), steps=tuple(bar("rppd", ohm, width) for ohm in steps_ohm),
-                             switches=tuple(switch for _ in steps_ohm), tie=tie)
+        segments.append(bar("rsil", ohm * share))
+    if share < 1:
+        segments.append(bar("rppd", ohm * (1 - share), width))
+    return tank_model.Ladder(base=tuple(segments), across=None, steps=(), switches=(), tie=_tie(targets))
+
+
+def _switch_for(branch_ohm, ctx):
+    """The fewest even fingers whose on-resistance at tt, 27 C and 1.2 V is within its share of the branch."""
+    t = ctx.targets
+    finger = switches.FINGER_UM
+    for fingers in range(2, 2 * MAX_SWITCH_FINGERS + 1, 2):
+        on = ctx.switches.on("tt_27c", t["supply.trim_v"], fingers * finger, fingers).r_on
+        if on <= t["ladders.switch.ron_share"] * branch_ohm:
+            return nodal.Mos(fingers * finger, t["ladders.switch.l_um"], fingers), on
+    raise SizerError(f"no switch of up to {2 * MAX_SWITCH_FINGERS} fingers has its on-resistance within "
+                     f"{t['ladders.switch.ron_share']:g} of a {branch_ohm:.0f} ohm branch")
+
+
+MAX_SWITCH_FINGERS = 64
+
+# The shunt bars are long, so they are drawn at the narrowest width to keep their capacitance down
+STEP_W_UM = design.LIMITS["rppd"]["w_um"][0]
+
+# Rppd left in the base below this value goes into the shunted segment instead
+LEAST_BASE_OHM = 30.0
+
+
+def shunted(low, high, bits, share, width, ctx):
+    """A ladder from about low ohm (every step on) to high ohm (every step off) at tt and 27 C.
+
+    The steps are binary conductances across one segment of twice the span,
+    so that each step of the code moves the ladder by a fraction of an ohm to
+    a few ohm with bars of hundreds of ohm and more. A share of the mean value
+    goes into an rsil bar in the base.
+    """
+    t = ctx.targets
+    span = high - low
+    if span <= 0 or low <= 0:
+        raise SizerError(f"a ladder from {low:.0f} to {high:.0f} ohm cannot be built")
+    rsil = share * (low + high) / 2
+    across = min(2 * span, max(1.2 * span, high - rsil))
+    rsil = max(0.0, min(rsil, high - across))
+    rppd = high - across - rsil
+    if rppd < LEAST_BASE_OHM:
+        across, rppd = across + rppd, 0.0
+    if across < 1.1 * span:
+        raise SizerError(f"a ladder from {low:.0f} to {high:.0f} ohm leaves its shunted segment too small")
+
+    # Binary conductances that take the shunted segment down by the span
+    total = span / (across * (across - span))
+    base = ([bar("rsil", rsil)] if rsil > 0 else []) + ([bar("rppd", rppd, width)] if rppd > 0 else [])
+    steps, devices = [], []
+    for k in range(bits):
+        branch = (2 ** bits - 1) / (total * 2 ** k)
+        device, on = _switch_for(branch, ctx)
+        steps.append(bar("rppd", branch - on, STEP_W_UM))
+        devices.append(device)
+    return tank_model.Ladder(base=tuple(base), across=bar("rppd", across, width), steps=tuple(steps),
+                             switches=tuple(devices), tie=_tie(t))
 
 
 def _bank(fixed_farad, unit_farads, targets):
@@ -515,22 +624,41 @@ def _figures(ctx, tank, op, process, temp_c, codes):
     return tank_model.figures(tank, op, corner, codes, ctx.switches)
 
 
-def _offsets(ctx, candidate, circuit, process, ohm, coupling):
-    """g at every temperature and supply less g at 27 C and 1.2 V, from the inductor alone at Rf = ohm."""
+def _offsets(ctx, candidate, circuit, process, ohms, coupling):
+    """g at every temperature and supply less g at 27 C and 1.2 V, from the inductor alone with Rf trimmed at
+    each end of the band."""
     t = ctx.targets
+    offsets = []
     gs = {}
     for corner, vdd, _, op in conditions(ctx, circuit, process):
-        gs[(corner.temp, vdd)] = loss(with_rf(op, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling),
-                                    PROXY_HZ)
-    middle = gs[(t["temperature.trim_c"], t["supply.trim_v"])]
-    return [value - middle for value in gs.values()]
+        for frequency, ohm in zip(PROXY_HZ, ohms):
+            gs[(corner.temp, vdd, frequency)] = loss(
+                with_rf(op, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), frequency)
+    for (temp, vdd, frequency), g in gs.items():
+        offsets.append(g - gs[(t["temperature.trim_c"], t["supply.trim_v"], frequency)])
+    return offsets
+
+
+def falling_root(function, low, high, points=16, xtol=0.5):
+    """The first point between low and high where function falls through zero, or None."""
+    values = np.geomspace(low, high, points)
+    signs = []
+    for value in values:
+        try:
+            signs.append(function(value))
+        except tank_model.FilterError:
+            signs.append(math.nan)
+    for k in range(points - 1):
+        if math.isfinite(signs[k]) and math.isfinite(signs[k + 1]) and signs[k] > 0 >= signs[k + 1]:
+            return brentq(function, values[k], values[k + 1], xtol=xtol)
+    return None
 
 
 def build(candidate, ctx, progress=print):
     """The bank, the ladders and the trim table for a candidate, and every row evaluated."""
     t = ctx.targets
     circuit = gyrator(candidate, t)
-    coupling = passives.cmim(candidate.coupling_um, candidate.coupling_um, "typ", 27.0)
+    coupling = candidate.coupling()[2]
     centre = (t["window.g_low"] + t["window.g_high"]) / 2
     trim_c, trim_v = t["temperature.trim_c"], t["supply.trim_v"]
     ops = {p: ctx.operating_point(circuit, p, trim_c, trim_v) for p in PROCESSES}
@@ -539,63 +667,101 @@ def build(candidate, ctx, progress=print):
     aim, first = {}, {}
     for process in PROCESSES:
         section = kit.PASSIVES[ctx.corner(process, trim_c).res]
-        ohm, _ = trim_ohm(ops[process], centre, candidate.rsil_share, section, PROXY_HZ, coupling)
-        offsets = _offsets(ctx, candidate, circuit, process, ohm, coupling)
+        ohms = [trim_ohm(ops[process], centre, candidate.rsil_share, section, f, coupling)[0] for f in PROXY_HZ]
+        offsets = _offsets(ctx, candidate, circuit, process, ohms, coupling)
         aim[process] = centre - (max(offsets) + min(offsets)) / 2
-        first[process] = ohm
+        first[process] = math.sqrt(ohms[0] * ohms[1])
 
-    # Bank from the tank's own capacitance at the binding corners
-    rx0 = _ladder(1000.0, [100.0] * int(t["ladders.rx_bits"]), 0.0, t["ladders.rx_w_um"], t)
-    base_rf = lambda ohm: _ladder(ohm, [], candidate.rsil_share, t["ladders.rf_w_um"], t)
+    # Bank from the tank with a plain Rf, then the Rf ladder around the bank
+    rx0 = _base(1000.0, 0.0, t["ladders.rx_w_um"], t)
     cin = _plates(1.0e-12)[0]
-    empty = _bank(20e-15, [20e-15] * int(t["bank.units"]), t)
-    own = {}
-    for process in ("ss", "ff"):
-        tank = _tank(circuit, candidate.coupling_um, base_rf(first[process]), rx0, cin, empty)
-        figures = _figures(ctx, tank, ops[process], process, trim_c, tank_model.Codes(0, 0, 0))
-        own[process] = (figures.c_farad, 1 / ((2 * math.pi * figures.fc_hz) ** 2 * figures.c_farad))
-    high = 1 / ((2 * math.pi * ctx.limits.fc_highest_min_ghz * 1e9 * FC_MARGIN) ** 2 * own["ss"][1])
-    low = 1 / ((2 * math.pi * ctx.limits.fc_lowest_max_ghz * 1e9 / FC_MARGIN) ** 2 * own["ff"][1])
-    fixed = max(20e-15, (high - own["ss"][0]) / CAP_WCS)
-    span = max(60e-15, (low - own["ff"][0]) / CAP_BCS - fixed)
-    weights, step = bank_weights((fixed + span + own["ff"][0]) / (fixed + own["ff"][0]))
-    bank = _bank(fixed, [span * w for w in weights], t)
-    progress(f"size bpf: bank fixed {fixed * 1e15:.0f} fF, units "
-             f"{', '.join(f'{span * w * 1e15:.0f}' for w in weights)} fF, largest step {100 * (step - 1):.1f}%")
-
-    # Rf ladder over every process and Ca code
-    def g_with(process, ohm, ca):
-        tank = _tank(circuit, candidate.coupling_um, base_rf(ohm), rx0, cin, bank)
-        return _figures(ctx, tank, ops[process], process, trim_c, tank_model.Codes(ca, 0, 0)).g
-
-    needed = []
-    for process in PROCESSES:
-        for ca in range(CODES):
-            try:
-                needed.append(brentq(lambda r: g_with(process, r, ca) - aim[process],
-                                     first[process] * 0.5, first[process] * 1.5, xtol=0.5))
-            except (ValueError, tank_model.FilterError):
-                needed.append(first[process])
-    bits = int(t["ladders.rf_bits"])
-    base = 0.97 * min(needed)
-    unit = (1.03 * max(needed) - base) / (2 ** bits - 1)
-    rf = _ladder(base, [unit * 2 ** k for k in range(bits)], candidate.rsil_share, t["ladders.rf_w_um"], t)
-    progress(f"size bpf: Rf needed {min(needed):.0f} to {max(needed):.0f} ohm, base {base:.0f}, step {unit:.1f}")
+    plain = {p: _base(first[p], candidate.rsil_share, t["ladders.rf_w_um"], t) for p in PROCESSES}
+    bank = _size_bank(ctx, circuit, candidate, plain, rx0, cin, ops, progress)
+    rf = _rf_ladder(ctx, circuit, candidate, bank, rx0, cin, ops, aim, first, progress)
 
     # Rx ladder for the x that balances Q and gain over the predicted g
-    rx = _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops, aim)
-    tank = _tank(circuit, candidate.coupling_um, rf, rx, cin, bank)
+    rx = _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops)
+    tank = _tank(circuit, candidate, rf, rx, cin, bank)
 
     trim = {p: _trim(ctx, tank, ops[p], p, aim[p]) for p in PROCESSES}
     rows = evaluate(ctx, candidate, circuit, tank, trim, progress)
     return Design(candidate, circuit, tank, trim, rows)
 
 
+def _size_bank(ctx, circuit, candidate, ladders, rx, cin, ops, progress):
+    """The bank from the tank's own capacitance at the binding corners, ss for 2.3 GHz and ff for 1.9 GHz."""
+    t = ctx.targets
+    empty = _bank(20e-15, [20e-15] * int(t["bank.units"]), t)
+    own = {}
+    for process in ("ss", "ff"):
+        tank = _tank(circuit, candidate, ladders[process], rx, cin, empty)
+        figures = _figures(ctx, tank, ops[process], process, t["temperature.trim_c"], tank_model.Codes(0, 0, 0))
+        own[process] = (figures.c_farad, 1 / ((2 * math.pi * figures.fc_hz) ** 2 * figures.c_farad))
+    high = 1 / ((2 * math.pi * ctx.limits.fc_highest_min_ghz * 1e9 * FC_MARGIN) ** 2 * own["ss"][1])
+    low = 1 / ((2 * math.pi * ctx.limits.fc_lowest_max_ghz * 1e9 / FC_MARGIN) ** 2 * own["ff"][1])
+    fixed = max(20e-15, (high - own["ss"][0]) / CAP_WCS)
+    span = max(60e-15, (low - own["ff"][0]) / CAP_BCS - fixed)
+    weights, step = bank_weights((fixed + span + own["ff"][0]) / (fixed + own["ff"][0]))
+    progress(f"size bpf: bank fixed {fixed * 1e15:.0f} fF, units "
+             f"{', '.join(f'{span * w * 1e15:.0f}' for w in weights)} fF, largest step {100 * (step - 1):.1f}%")
+    return _bank(fixed, [span * w for w in weights], t)
+
+
+def _rf_ladder(ctx, circuit, candidate, bank, rx, cin, ops, aim, first, progress):
+    """The Rf ladder that spans the Rf of every process and Ca code, and its middle code."""
+    t = ctx.targets
+
+    def g_less_aim(process, ca):
+        def error(ohm):
+            tank = _tank(circuit, candidate, _base(ohm, candidate.rsil_share, t["ladders.rf_w_um"], t), rx, cin,
+                         bank)
+            return _figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
+                            tank_model.Codes(ca, 0, 0)).g - aim[process]
+        return error
+
+    needed = []
+    for process in PROCESSES:
+        for ca in range(CODES):
+            ohm = falling_root(g_less_aim(process, ca), first[process] * 0.4, first[process] * 2.5)
+            if ohm is not None:
+                needed.append(ohm)
+    if not needed:
+        needed = list(first.values())
+        progress("size bpf: no Rf brings g to its aim at any process and Ca code; the ladder spans the search's trim")
+    bits = int(t["ladders.rf_bits"])
+    low, high = RANGE_MARGIN[0] * min(needed), RANGE_MARGIN[1] * max(needed)
+
+    # The switches' capacitance moves g at a given resistance, so the ends are widened until the
+    # first code lies above the aim and the last below it at every process and Ca code
+    for _ in range(WIDENING_PASSES):
+        ladder = shunted(low, high, bits, candidate.rsil_share, t["ladders.rf_w_um"], ctx)
+        tank = _tank(circuit, candidate, ladder, rx, cin, bank)
+        ends = []
+        for process in PROCESSES:
+            for ca in range(CODES):
+                ends.append([_figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
+                                      tank_model.Codes(ca, code, 0)).g - aim[process]
+                             for code in (0, 2 ** bits - 1)])
+        short_low = min(first for first, _ in ends) < 0
+        short_high = max(last for _, last in ends) > 0
+        if not (short_low or short_high):
+            break
+        low, high = low / (WIDENING if short_low else 1.0), high * (WIDENING if short_high else 1.0)
+    progress(f"size bpf: Rf needed {min(needed):.0f} to {max(needed):.0f} ohm at {len(needed)} of "
+             f"{len(PROCESSES) * CODES} codes, ladder {low:.0f} to {high:.0f} ohm")
+    return ladder
+
+
+WIDENING_PASSES = 4
+WIDENING = 1.15
+
+
 FC_MARGIN = 1.03
 CAP_WCS = 1.1
 CAP_BCS = 0.9
 
-
+# Each ladder reaches a little beyond the values that the trim needs
+RANGE_MARGIN = (0.97, 1.03)
 
 
 # The x that balances Q and gain at the top of the g window
@@ -608,29 +774,28 @@ def best_x(g_high, q_min, gain_min_db):
     return float(xs[int(np.argmax(margin))])
 
 
-def _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops, aim):
+def _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops):
     t = ctx.targets
     x_aim = best_x(t["window.g_high"], ctx.limits.q_min, ctx.limits.gain_min_db)
     width = t["ladders.rx_w_um"]
 
-    def x_with(process, ohm, ca):
-        rx = _ladder(ohm, [], 0.0, width, t)
-        tank = _tank(circuit, candidate.coupling_um, rf, rx, cin, bank)
-        return _figures(ctx, tank, ops[process], process, t["temperature.trim_c"], tank_model.Codes(ca, 0, 0)).x
+    def x_less_aim(process, ca):
+        def error(ohm):
+            tank = _tank(circuit, candidate, rf, _base(ohm, 0.0, width, t), cin, bank)
+            return _figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
+                            tank_model.Codes(ca, 0, 0)).x - x_aim
+        return error
 
     needed = []
     for process in PROCESSES:
         for ca in range(CODES):
-            try:
-                needed.append(brentq(lambda r: x_with(process, r, ca) - x_aim, 50.0, 20000.0, xtol=1.0))
-            except (ValueError, tank_model.FilterError):
-                continue
+            ohm = falling_root(x_less_aim(process, ca), 50.0, 20000.0, xtol=1.0)
+            if ohm is not None:
+                needed.append(ohm)
     if not needed:
         raise SizerError("no Rx gives the aimed x at any process and Ca code")
-    bits = int(t["ladders.rx_bits"])
-    base = 0.97 * min(needed)
-    unit = (1.03 * max(needed) - base) / (2 ** bits - 1)
-    return _ladder(base, [unit * 2 ** k for k in range(bits)], 0.0, width, t)
+    return shunted(RANGE_MARGIN[0] * min(needed), RANGE_MARGIN[1] * max(needed), int(t["ladders.rx_bits"]), 0.0,
+                   width, ctx)
 
 
 def _trim(ctx, tank, op, process, aim):
@@ -716,7 +881,8 @@ def evaluate(ctx, candidate, circuit, tank, trim, progress=print):
     # Servo damping at ss_0c
     corner = ctx.corner("ss", 0)
     rb = passives.resistor("rhigh", circuit.rb.w_um, circuit.rb.l_um, kit.PASSIVES[corner.res], corner.temp).r
-    cc = passives.cmim(candidate.coupling_um, candidate.coupling_um, kit.PASSIVES[corner.cap], corner.temp) / 2
+    plate, count, _ = candidate.coupling()
+    cc = count * passives.cmim(plate.w_um, plate.l_um, kit.PASSIVES[corner.cap], corner.temp) / 2
     rows.append(servo_row(rb * cc, max(t["servo.path_gain"]), t["servo.settle_hz"], corner.name))
     return rows
 
@@ -732,7 +898,8 @@ def design_document(design, ctx, unmet):
     t = ctx.targets
     tank = design.tank
     worst_rows = worst_by_name(design.rows)
-    ladder = lambda lad: {"base": [_size(s) for s in lad.base], "steps": [_size(s) for s in lad.steps],
+    ladder = lambda lad: {"base": [_size(s) for s in lad.base], "across": _size(lad.across),
+                          "steps": [_size(s) for s in lad.steps],
                           "switches": [_size(m) for m in lad.switches], "tie": _size(lad.tie)}
     return {
         "generator": f"{GENERATOR} ({__version__}); a generated file, rebuilt by the sizer and never edited",
@@ -744,7 +911,7 @@ def design_document(design, ctx, unmet):
         "currents_ma": {"i1": round(design.circuit.i1_a * 1e3, 4), "i2": round(design.circuit.i2_a * 1e3, 4),
                         "bias_and_servo": t["budget.bias_ma"]},
         "rail": {"r_ohm": t["rail.r_ohm"], "decap_pf": t["rail.decap_pf"], "damping_ohm": t["rail.damping_ohm"]},
-        "coupling": _size(tank.coupling),
+        "coupling": {"plate": _size(tank.coupling), "count": tank.coupling_count},
         "rf_ladder": ladder(tank.rf),
         "rx_ladder": ladder(tank.rx),
         "cin": _size(tank.cin),
@@ -761,8 +928,11 @@ def design_document(design, ctx, unmet):
     }
 
 
-def size(root=".", into=None, best=False, progress=print):
-    """Run the sizer; return (path, rows, wall s, core-minutes, ngspice runs of the switch model)."""
+def size(root=".", into=None, best=False, check_jobs=None, progress=print):
+    """Run the sizer, and the check in ngspice where check_jobs is given.
+
+    Return (folder, rows, check lines unmet, wall s, core-minutes, ngspice runs).
+    """
     root = Path(root)
     start, cpu = time.monotonic(), spice.cpu_seconds()
     targets = read_targets(root / TARGETS_FILE)
@@ -775,6 +945,7 @@ def size(root=".", into=None, best=False, progress=print):
         raise SizerError(str(err)) from None
 
     switch_model = switches.characterise(root, jobs=SWITCH_JOBS)
+    runs = len(corners)
     ctx = Context(targets, limits, nmos, pmos, corners, switch_model)
     candidate, margin = search(ctx, progress)
     design = build(candidate, ctx, progress)
@@ -787,7 +958,15 @@ def size(root=".", into=None, best=False, progress=print):
     if unmet and not best:
         raise SizerError(f"no design meets every row; binding {binding.name} at {binding.where}, best margin "
                          f"{binding.margin:+.3f}")
-    path = (Path(into) if into else root / DESIGN_FILE.parent) / DESIGN_FILE.name
-    write_atomic(path, json.dumps(design_document(design, ctx, unmet), indent=1) + "\n")
+    folder = Path(into) if into else root / DESIGN_FILE.parent
+    write_atomic(folder / DESIGN_FILE.name, json.dumps(design_document(design, ctx, unmet), indent=1) + "\n")
+
+    missed = []
+    if check_jobs is not None:
+        aims = {process: entries[0]["aim"] for process, entries in design.trim.items()}
+        found, check_runs = check.run(ctx, design.tank, aims, root, jobs=check_jobs)
+        check.write(found, folder / check.CHECK_FILE.name)
+        missed = check.unmet(found, targets, limits)
+        runs += check_runs
     wall = time.monotonic() - start
-    return path, rows, wall, (spice.cpu_seconds() - cpu) / 60, len(corners)
+    return folder, rows, missed, wall, (spice.cpu_seconds() - cpu) / 60, runs

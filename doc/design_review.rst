@@ -39,12 +39,15 @@ First review
      - Rf and Rx become switched rppd ladders with a trim table chosen at
        27 C and held over temperature. The drift of g stays within 0.050,
        or temperature is compensated inside the block.
-     - The sizer's rows of g at 0, 27 and 85 C for every code, and spec
-       ``q_loaded`` and ``gain`` through the ac bench. The rows are built
-       (``tests/test_sizer.py``), the ac bench is not. The study
-       ``doc/studies/g_drift.py`` (``doc/sizer.rst``) found a drift of 0.055
-       to 0.125 from 0 C to 85 C with Rf trimmed at 27 C, driven by gds of
-       M1 and its load, so the compensation inside the block is still due.
+     - The sizer's rows of g at 0, 27 and 85 C for every code
+       (``tests/test_sizer.py``), its check in ngspice
+       (``design/bpf.check.csv``), and spec ``q_loaded`` and ``gain``
+       through the ac bench, which is not built. A long M1 and an rsil share
+       of Rf bring the drift over temperature at 1.2 V from 0.055 to 0.125
+       down to 0.010 to 0.019 (``doc/studies/compensation.py``), but g moves
+       by 0.07 to 0.19 from 1.08 V to 1.32 V. The committed design holds the
+       window in 52 of 216 rows of its check, and the row stays open in
+       ``armgyrator:sizer``.
    * - R3
      - 2.3 GHz lies inside a code's -3 dB band only while Q stays below
        about 15, because a binary bank's top steps are 9 to 11%.
@@ -238,9 +241,10 @@ not built yet.
        and the rest is margin. The search aims g at 27 C where the
        predicted dg/dT centres it.
      - The sizer's rows of the split (``tests/test_sizer.py`` holds each
-       just inside and just past its limit). Its check file
-       ``design/bpf.check.csv`` is not built, and the window over
-       temperature and supply stands in the pending row
+       just inside and just past its limit), run on the committed design by
+       ``make size`` and again in CI by ``make check-size``. The design
+       misses the split (drift 0.106, Rf step 0.037, Rx step 6.1%), and the
+       window over temperature and supply stands in the pending row
        ``armgyrator:sizer``.
    * - R15
      - A magnitude response cannot tell a damped tank from an oscillating
@@ -258,6 +262,8 @@ not built yet.
        will use is built: ``tests/test_measure.py`` shows in ngspice that
        the two tanks read the same peak and bandwidth from 50 ohm, while g
        from Re(Y) with ``in`` open gives +0.03 and -0.17.
+       The sizer's check picks its Rf codes on that signed g with ``in``
+       at 1 Gohm (``armgyrator/check.py``, ``tests/test_check.py``).
    * - R16
      - Ladder switches at mid-rail lose their drive. An NMOS of 10 um by
        0.13 um at 0.6 V rose from 1.02 kohm at 27 C and 1.2 V to 18.8 kohm
@@ -272,8 +278,10 @@ not built yet.
        and supply, and the ladders use long rppd segments.
      - The switch model (``tests/test_switches.py``), which puts Ron at
        ss, 0 C and 1.08 V 18% above tt, 27 C and 1.2 V against a separate
-       ``.op`` within 0.1%. The Rf and Rx ladders as cells, the sizer's check
-       at 0 C and 1.08 V and the crossings are not built. They stay open in the pending rows
+       ``.op`` within 0.1%. The sizer's check (``design/bpf.check.csv``)
+       simulates both ladders at ground potential with their switches at
+       every corner from 1.08 V to 1.32 V. The ladders as cells and the
+       crossings are not built. They stay open in the pending rows
        ``armgyrator:sizer``, which holds g from 1.08 V to 1.32 V, and
        ``armgyrator:crossings``.
    * - R17
@@ -301,5 +309,7 @@ not built yet.
        Rf by -17% to +14% across the resistor corners.
      - minor
      - rsil is the preferred section, with a spread of about 4.5%.
-     - The sizer and the temperature section of Rf, neither built. The
-       sizer stays open in the pending row ``armgyrator:sizer``.
+     - The sizer puts the temperature section in rsil only
+       (``armgyrator/sizer.py``, ``shunted``), half of Rf in the committed
+       design. The sizer stays open in the pending row
+       ``armgyrator:sizer``.

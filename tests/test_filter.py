@@ -33,25 +33,46 @@ SWITCH = nodal.Mos(16.0, 0.13, 2)
 TIE = nodal.Bar(0.5, 100.0)
 
 
-def ladder(base_um, steps_um):
-    return tank_model.Ladder(base=(tank_model.Segment("rppd", 1.0, base_um),),
-                             steps=tuple(tank_model.Segment("rppd", 1.0, l) for l in steps_um),
+def ladder(base_um, steps_um, across_um=4.0):
+    """A ladder of rppd bars 1 um wide; without steps it has no shunted segment."""
+    bar = lambda length: tank_model.Segment("rppd", 1.0, length)
+    return tank_model.Ladder(base=(bar(base_um),), across=bar(across_um) if steps_um else None,
+                             steps=tuple(bar(length) for length in steps_um),
                              switches=tuple(SWITCH for _ in steps_um), tie=TIE)
 
 
 def test_ladder_resistance_by_hand():
-    rx = ladder(10.0, (2.0, 4.0))
-    bars = [passives.resistor("rppd", 1.0, l, "typ", 27.0).r for l in (10.0, 2.0, 4.0)]
-    shorted = [r * 37.5 / (r + 37.5) for r in bars[1:]]
+    rx = ladder(10.0, (20.0, 40.0))
+    base, across, first, second = (passives.resistor("rppd", 1.0, l, "typ", 27.0).r for l in (10.0, 4.0, 20.0, 40.0))
+    on = 37.5  # 600 ohm um over 16 um
+    shunt = lambda *branches: base + 1 / (1 / across + sum(1 / (r + on) for r in branches))
 
     # Code 0 turns every switch on, code 3 turns both off; bit 0 belongs to the first step
-    assert tank_model.resistance(rx, 0, "typ", 27.0, Switches(), "tt_27c", 1.2) == pytest.approx(
-        bars[0] + shorted[0] + shorted[1], rel=1e-9)
-    assert tank_model.resistance(rx, 1, "typ", 27.0, Switches(), "tt_27c", 1.2) == pytest.approx(
-        bars[0] + bars[1] + shorted[1], rel=1e-9)
-    assert tank_model.resistance(rx, 2, "typ", 27.0, Switches(), "tt_27c", 1.2) == pytest.approx(
-        bars[0] + shorted[0] + bars[2], rel=1e-9)
-    assert tank_model.resistance(rx, 3, "typ", 27.0, Switches(), "tt_27c", 1.2) == pytest.approx(sum(bars), rel=1e-9)
+    values = [tank_model.resistance(rx, code, "typ", 27.0, Switches(), "tt_27c", 1.2) for code in range(4)]
+    assert values[0] == pytest.approx(shunt(first, second), rel=1e-9)
+    assert values[1] == pytest.approx(shunt(second), rel=1e-9)
+    assert values[2] == pytest.approx(shunt(first), rel=1e-9)
+    assert values[3] == pytest.approx(base + across, rel=1e-9)
+    assert values[0] < values[2] < values[1] < values[3]
+
+
+def test_bars_in_series_count_each_bar():
+    one = passives.resistor("rppd", 1.0, 50.0, "typ", 27.0)
+    three = tank_model.Ladder(base=(tank_model.Segment("rppd", 1.0, 50.0, 3),), across=None, steps=(), switches=(),
+                              tie=TIE)
+    assert tank_model.resistance(three, 0, "typ", 27.0, Switches(), "tt_27c", 1.2) == pytest.approx(3 * one.r)
+
+
+def test_a_ladder_of_steps_without_a_shunted_segment_is_refused():
+    with pytest.raises(tank_model.FilterError, match="shunt"):
+        tank_model.Ladder(base=(), across=None, steps=(tank_model.Segment("rppd", 1.0, 5.0),), switches=(SWITCH,),
+                          tie=TIE)
+
+
+def test_a_ladder_of_unequal_steps_and_switches_is_refused():
+    with pytest.raises(tank_model.FilterError, match="2 steps and 1 switches"):
+        tank_model.Ladder(base=(), across=tank_model.Segment("rppd", 1.0, 5.0),
+                          steps=(tank_model.Segment("rppd", 1.0, 5.0),) * 2, switches=(SWITCH,), tie=TIE)
 
 
 @pytest.fixture(scope="module")
@@ -66,7 +87,8 @@ def operating():
 def tank(op, rx):
     bank = tank_model.Bank(fixed=nodal.Plate(20.0, 20.0), fixed_count=1, units=(nodal.Plate(10.0, 10.0),) * 3,
                            counts=(1, 1, 1), switches=(nodal.Mos(32.0, 0.13, 4),) * 3, hold=TIE)
-    return tank_model.Tank(gyrator=op.gyrator, coupling=nodal.Plate(28.0, 28.0), rf=ladder(3.0, (0.5, 1.0)),
+    return tank_model.Tank(gyrator=op.gyrator, coupling=nodal.Plate(28.0, 28.0), coupling_count=1,
+                           rf=ladder(1.0, (20.0, 40.0), 2.0),
                            rx=rx, cin=nodal.Plate(25.0, 25.0), bank=bank)
 
 
@@ -101,7 +123,7 @@ def test_a_larger_rx_gives_a_smaller_x(operating):
 
 def test_power_up_codes_give_the_smallest_ladders(operating):
     op, corner = operating
-    rx = ladder(10.0, (5.0, 10.0))
+    rx = ladder(10.0, (20.0, 40.0))
     values = [tank_model.resistance(rx, code, "typ", 27.0, Switches(), corner.name, 1.2) for code in range(4)]
     assert values[0] == min(values)
     figures = [tank_model.figures(tank(op, rx), op, corner, tank_model.Codes(0, 0, code), Switches()).x

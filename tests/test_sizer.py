@@ -304,7 +304,8 @@ def test_committed_targets_read(targets):
     assert (targets["window.g_low"], targets["window.g_high"], targets["window.drift"]) == (0.005, 0.029, 0.012)
     assert (targets["window.rf_step"], targets["window.rx_step"]) == (0.004, 0.03)
     assert (targets["headroom.servo_v"], targets["headroom.saturation_v"]) == (0.05, 0.05)
-    assert targets["ladders.switch.w_um"] == 16.0
+    assert targets["ladders.switch.ron_share"] == 0.1
+    assert targets["gyrator.m1_lengths_um"] == [0.13, 0.18, 0.26, 0.5]
 
 
 def test_committed_limits_read(limits):
@@ -335,11 +336,11 @@ def test_a_missing_target_is_refused(key, tmp_path):
 
 
 def test_a_missing_nested_target_is_refused(tmp_path):
-    inline = "switch = { w_um = 16.0, l_um = 0.13, fingers = 2 }"
+    inline = "switch = { l_um = 0.13, ron_share = 0.1 }"
     assert TARGETS_TEXT.count(inline) == 1
-    path = write(tmp_path, "bpf.targets.toml", TARGETS_TEXT.replace(inline, "switch = { l_um = 0.13, fingers = 2 }"))
+    path = write(tmp_path, "bpf.targets.toml", TARGETS_TEXT.replace(inline, "switch = { l_um = 0.13 }"))
 
-    refused(sizer.read_targets, path, "'ladders.switch.w_um'")
+    refused(sizer.read_targets, path, "'ladders.switch.ron_share'")
 
 
 @pytest.mark.parametrize("key, value", [
@@ -492,3 +493,88 @@ def test_targets_of_the_wrong_shape_are_refused(tmp_path, key, text, reason):
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
     with pytest.raises(sizer.SizerError, match=re.escape(reason)):
         sizer.read_targets(path)
+
+
+# Construction of the ladders
+
+class FixedSwitches:
+    """Switches of 600 ohm um on."""
+
+    def on(self, corner, vdd, w_um, fingers):
+        return SimpleNamespace(r_on=600.0 / w_um, c_gate=0.0, c_bulk=0.0)
+
+    def off(self, corner, w_um, fingers):
+        return SimpleNamespace(r_on=math.inf, c_gate=0.0, c_bulk=0.0)
+
+
+@pytest.fixture(scope="module")
+def construction(targets):
+    return SimpleNamespace(targets=targets, switches=FixedSwitches())
+
+
+def test_a_shunted_ladder_spans_its_ends_in_order(construction):
+    from armgyrator import filter as tank_model
+
+    ladder = sizer.shunted(600.0, 900.0, 5, 0.3, 1.0, construction)
+    values = [tank_model.resistance(ladder, code, "typ", 27.0, construction.switches, "tt_27c", 1.2)
+              for code in range(32)]
+
+    # Bars come within about 1% of their value on the drawing grid
+    assert values[0] == pytest.approx(600.0, rel=0.02)
+    assert values[-1] == pytest.approx(900.0, rel=0.02)
+    assert all(a < b for a, b in zip(values, values[1:]))
+    assert max(b - a for a, b in zip(values, values[1:])) < 2.5 * 300.0 / 31
+    assert ladder.base[0].kind == "rsil"
+
+
+def test_each_step_switch_stays_within_its_share_of_the_branch(construction):
+    from armgyrator import passives
+
+    ladder = sizer.shunted(600.0, 900.0, 5, 0.0, 1.0, construction)
+    for step, switch in zip(ladder.steps, ladder.switches):
+        bar = passives.resistor(step.kind, step.w_um, step.l_um, "typ", 27.0).r * step.count
+        on = construction.switches.on("tt_27c", 1.2, switch.w_um, switch.fingers).r_on
+        assert on <= 0.1 * (bar + on) * 1.01
+
+
+@pytest.mark.parametrize("low, high", [(900.0, 600.0), (600.0, 600.0), (0.0, 600.0)])
+def test_a_ladder_without_a_span_is_refused(low, high, construction):
+    with pytest.raises(sizer.SizerError, match="cannot be built"):
+        sizer.shunted(low, high, 5, 0.0, 1.0, construction)
+
+
+def test_a_long_value_becomes_equal_bars_in_series():
+    from armgyrator import passives
+
+    segment = sizer.bar("rppd", 70000.0, 0.5)
+    assert segment.count > 1
+    assert segment.l_um <= sizer.LONGEST_BAR_UM
+    one = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+    assert segment.count * one == pytest.approx(70000.0, rel=0.01)
+
+
+@pytest.mark.parametrize("values, found", [((3.0, 1.0, -1.0, -3.0), True), ((-3.0, -1.0, 1.0, 3.0), False),
+                                           ((3.0, 2.0, 1.0, 0.5), False)])
+def test_falling_root_finds_only_a_fall_through_zero(values, found):
+    slope = (values[-1] - values[0]) / 3.0
+
+    def line(x):
+        return values[0] + slope * (x - 1.0)
+
+    root = sizer.falling_root(line, 1.0, 4.0, points=4, xtol=1e-6)
+    assert (root is not None) is found
+    if found:
+        assert line(root) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_the_search_starts_where_the_targets_say(targets):
+    vector = sizer.start_vector(targets)
+    start = sizer._candidate(vector, targets)
+    assert (start.l1_um, start.l2_um, start.rsil_share, start.coupling_pf) == (0.5, 0.13, 0.5, 2.0)
+    assert start.fingers1 * targets["gyrator.finger_um"] == targets["search.start.w1_um"]
+
+
+def test_a_start_length_off_the_list_is_refused(targets):
+    changed = {**targets, "search.start.l1_um": 0.35}
+    with pytest.raises(sizer.SizerError, match="0.35 um"):
+        sizer.start_vector(changed)

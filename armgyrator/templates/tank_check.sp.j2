@@ -1,0 +1,132 @@
+* Tank core of bpf at {{ corner.name }} and {{ vdd }} V; written by armgyrator size bpf --check for one run folder
+* The bias gates, the servo, the rail's source and the 50 ohm source are ideal and belong to this bench only.
+.lib cornerMOSlv.lib {{ sections.mos }}
+.lib cornerRES.lib {{ sections.res }}
+.lib cornerCAP.lib {{ sections.cap }}
+.temp {{ corner.temp }}
+{% macro bar(name, a, b, segment) %}
+{% for k in range(segment.count) %}
+x{{ name }}_{{ k }} {{ a if k == 0 else name ~ '_' ~ k }} {{ b if k == segment.count - 1 else name ~ '_' ~ (k + 1) }} 0 {{ segment.kind }} w={{ segment.w_um | um }} l={{ segment.l_um | um }} b=0
+{% endfor %}
+{% endmacro %}
+{% macro ladder(name, start, end, lad) %}
+x{{ name }}tie {{ start }} 0 0 rhigh w={{ lad.tie.w_um | um }} l={{ lad.tie.l_um | um }} b=0
+{% set nodes = [start] %}
+{% for segment in lad.base %}
+{% set there = end if (loop.last and lad.across is none) else name ~ 'n' ~ loop.index %}
+{{ bar(name ~ 'b' ~ loop.index0, nodes[-1], there, segment) }}
+{% set _ = nodes.append(there) %}
+{% endfor %}
+{% if lad.across is not none %}
+{{ bar(name ~ 'a', nodes[-1], end, lad.across) }}
+{% for step in lad.steps %}
+{% set mos = lad.switches[loop.index0] %}
+{{ bar(name ~ 's' ~ loop.index0, nodes[-1], name ~ 'm' ~ loop.index0, step) }}
+x{{ name }}sw{{ loop.index0 }} {{ name }}m{{ loop.index0 }} {{ name }}g{{ loop.index0 }} {{ end }} 0 sg13_lv_nmos w={{ mos.w_um | um }} l={{ mos.l_um | um }} ng={{ mos.fingers }}
+v{{ name }}g{{ loop.index0 }} {{ name }}g{{ loop.index0 }} 0 0
+{% endfor %}
+{% endif %}
+{% endmacro %}
+
+* Gyrator
+XM1 n2 out 0 0 sg13_lv_nmos w={{ g.m1.w_um | um }} l={{ g.m1.l_um | um }} ng={{ g.m1.fingers }}
+XM2 vddf n3 out 0 sg13_lv_nmos w={{ g.m2.w_um | um }} l={{ g.m2.l_um | um }} ng={{ g.m2.fingers }}
+
+* Rail
+vdd vdd 0 {{ vdd }}
+rrail vdd vddf {{ g.rail.r_ohm }}
+rdamp vddf decap {{ g.rail.damping_ohm }}
+cdecap decap 0 {{ g.rail.c_farad }}
+
+* M1's load and M2's sink; the control block sets both gates to the sizer's currents
+vload vddf lsource 0
+xload n2 lgate lsource lsource sg13_lv_pmos w={{ g.load.w_um | um }} l={{ g.load.l_um | um }} ng={{ g.load.fingers }}
+vlgate vddf lgate {{ guess.vsg_load }}
+vsink out ssource 0
+xsink ssource sgate 0 0 sg13_lv_nmos w={{ g.sink.w_um | um }} l={{ g.sink.l_um | um }} ng={{ g.sink.fingers }}
+vsgate sgate 0 {{ guess.vgs_sink }}
+
+* Servo holding n2, driving n3 through Rb
+bservo 0 servo i = v(n2) - {{ g.n2_v }}
+cservo servo 0 1
+rservo servo 0 1e12
+xrb servo n3 0 rhigh w={{ g.rb.w_um | um }} l={{ g.rb.l_um | um }} b=0
+
+* Rf ladder between its coupling capacitors, from n3 to n2
+{% for k in range(tank.coupling_count) %}
+xccin{{ k }} n3 rf0 cap_cmim w={{ tank.coupling.w_um | um }} l={{ tank.coupling.l_um | um }}
+xccout{{ k }} rfend n2 cap_cmim w={{ tank.coupling.w_um | um }} l={{ tank.coupling.l_um | um }}
+{% endfor %}
+{{ ladder('rf', 'rf0', 'rfend', tank.rf) }}
+
+* Source, Rx ladder and Cin
+vsource source 0 dc 0 ac 0
+rsource source in 1e9
+{{ ladder('rx', 'in', 'rxend', tank.rx) }}
+xcin rxend out cap_cmim w={{ tank.cin.w_um | um }} l={{ tank.cin.l_um | um }}
+iprobe 0 out dc 0 ac 1
+
+* Ca bank and load
+{% for k in range(tank.bank.fixed_count) %}
+xcfix{{ k }} out 0 cap_cmim w={{ tank.bank.fixed.w_um | um }} l={{ tank.bank.fixed.l_um | um }}
+{% endfor %}
+{% for unit in tank.bank.units %}
+{% set i = loop.index0 %}
+{% for k in range(tank.bank.counts[i]) %}
+xca{{ i }}_{{ k }} out ca{{ i }} cap_cmim w={{ unit.w_um | um }} l={{ unit.l_um | um }}
+{% endfor %}
+xcahold{{ i }} ca{{ i }} 0 0 rhigh w={{ tank.bank.hold.w_um | um }} l={{ tank.bank.hold.l_um | um }} b=0
+xcasw{{ i }} ca{{ i }} cag{{ i }} 0 0 sg13_lv_nmos w={{ tank.bank.switches[i].w_um | um }} l={{ tank.bank.switches[i].l_um | um }} ng={{ tank.bank.switches[i].fingers }}
+vcag{{ i }} cag{{ i }} 0 0
+{% endfor %}
+cload out 0 {{ load_farad }}
+
+.nodeset v(n2)={{ g.n2_v }} v(out)={{ guess.out }} v(n3)={{ guess.n3 }} v(servo)={{ guess.n3 }}
+
+.control
+set numdgt = 10
+set wr_singlescale
+set wr_vecnames
+
+* Newton steps on both gates towards the sizer's branch currents
+let vsg_load = {{ guess.vsg_load }}
+let vgs_sink = {{ guess.vgs_sink }}
+repeat {{ bias_steps }}
+op
+let vsg_load = vsg_load + ({{ g.i1_a }} - i(vload)) / @n.xload.nsg13_lv_pmos[gm]
+let vgs_sink = vgs_sink + ({{ g.i2_a }} - i(vsink)) / @n.xsink.nsg13_lv_nmos[gm]
+alter vlgate dc = $&vsg_load
+alter vsgate dc = $&vgs_sink
+end
+op
+let i1_op = i(vload)
+let i2_op = i(vsink)
+let n2_op = v(n2)
+print i1_op i2_op n2_op
+{% for sweep in sweeps %}
+
+{% for level in sweep.ca %}
+alter vcag{{ loop.index0 }} dc = {{ level }}
+{% endfor %}
+{% for level in sweep.rf %}
+alter vrfg{{ loop.index0 }} dc = {{ level }}
+{% endfor %}
+{% for level in sweep.rx %}
+alter vrxg{{ loop.index0 }} dc = {{ level }}
+{% endfor %}
+{% if sweep.driven %}
+alter rsource = {{ source_ohm }}
+alter @iprobe[acmag] = 0
+alter @vsource[acmag] = 1
+{% else %}
+alter rsource = {{ open_ohm }}
+alter @iprobe[acmag] = 1
+alter @vsource[acmag] = 0
+{% endif %}
+ac lin {{ points }} {{ start_hz }} {{ stop_hz }}
+let re_out = real(v(out))
+let im_out = imag(v(out))
+wrdata {{ sweep.name }}.dat re_out im_out
+{% endfor %}
+.endc
+.end

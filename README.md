@@ -11,10 +11,11 @@ starting sizes (see `doc/gyrator.rst`). The device tables of both lv
 transistors over corners (`doc/tables.rst`), the paper's equations with
 their errata (`doc/paper_comparison.rst`) and the nodal model of the
 inductor, scored against ngspice on a grid (`doc/models.rst`), are in place
-for the sizer. The sizer's models and rows are built (`doc/sizer.rst`), and
-its study shows that g drifts far beyond its window over temperature with
-the plain circuit. The sizer's design, the rest of the filter and the LNA
-come next.
+for the sizer. The sizer writes the filter's design `design/bpf.json` and
+checks it in ngspice (`doc/sizer.rst`). A long M1 and an rsil share of Rf
+cancel most of the drift of g over temperature, but the committed design does
+not yet meet its rows over supply and band. The rest of the filter and the
+LNA come next.
 `signoff/pending` lists every item that is not built or not met.
 
 ## Use
@@ -59,11 +60,14 @@ the project never edits.
 | `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
 | `armgyrator lq-grid [-j N]` | scores the nodal model and equations (7) and (8) on `tests/cases/lq_grid.csv` against ngspice, prints every miss, fails below 80% |
 | `armgyrator lq-grid --write` | writes the grid file anew |
-| `armgyrator size bpf [--best] [--into DIR]` | searches the filter's sizes over corners and prints the worst margin of every row; it writes a design file only where every row holds, or with `--best`, and is not finished |
+| `armgyrator size bpf [--best] [--check [-j N]] [--into DIR]` | searches the filter's sizes over corners and prints the worst margin of every row; it writes `bpf.json` only where every row holds, or with `--best`. With `--check` it trims and simulates that design in ngspice, writes `bpf.check.csv` and prints every row that does not hold |
+| `make size` | writes the committed `design/bpf.json` and `design/bpf.check.csv` |
+| `make check-size` | runs the sizer again into `build/size` and fails where either file differs from the committed one; CI runs it |
+| `make bench-sizer` | counts the ngspice runs and time of the sizer against a search with ngspice in the loop |
 | `armgyrator paper` | prints the figures of `doc/paper_comparison.rst` |
 | `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
 | `make faults` | runs the planted faults through `signoff` |
 
-Committed netlists and tables are generated files. Edit the design file
+Committed netlists, tables and the sizer's design and check are generated files. Edit the design file
 and run `make netlist`, or run `make tables` after a change of the kit or of
 the characterisation, never edit the files themselves.
