@@ -225,7 +225,25 @@ the split.
 Benchmark
 ---------
 
-BENCHMARK
+``make bench-sizer`` (``doc/studies/bench_sizer.py``) runs the sizer with
+its check on one thread, then the same differential evolution with the same
+variables, bounds, seed and start, where each candidate is evaluated in
+ngspice at tt, 27 C and 1.2 V only. Each candidate bisects Rf at 1.9 and
+2.3 GHz in 7 steps on g from a run of the gyrator alone, 16 runs a candidate,
+and the search stops after 24 candidates. It is a benchmark and gates
+nothing.
+
+=================================  ============  =========  ============
+run (make bench-sizer)             ngspice runs  wall time  core-minutes
+=================================  ============  =========  ============
+sizer and its check, all corners   42            326 s      5.84
+ngspice in the loop, 24 candidates 384           59 s       0.99
+=================================  ============  =========  ============
+
+Over the sizer's 96 candidates the search in the loop would take about 1536
+runs at tt and 27 C alone, 37 times the sizer's 42 for every corner,
+temperature and supply. The 1536 runs are extrapolated from the 24
+candidates run, not simulated.
 
 Not done
 --------

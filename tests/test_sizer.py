@@ -578,3 +578,67 @@ def test_a_start_length_off_the_list_is_refused(targets):
     changed = {**targets, "search.start.l1_um": 0.35}
     with pytest.raises(sizer.SizerError, match="0.35 um"):
         sizer.start_vector(changed)
+
+
+def test_an_infeasible_target_names_its_binding_row_and_writes_no_design(armgyrator, tmp_path):
+    root = tmp_path / "work"
+    shutil.copytree(REPOSITORY / "signoff", root / "signoff")
+    shutil.copytree(REPOSITORY / "tables", root / "tables")
+    (root / "design").mkdir()
+
+    # 2.3 GHz raised to 4 GHz, and the smallest search, one population of eight
+    limits = root / sizer.LIMITS_FILE
+    text = edit_spec(LIMITS_TEXT, "fc_highest", old="min = 2.3", new="min = 4.0")
+    limits.write_text(text, encoding="utf-8")
+    targets = TARGETS_TEXT.replace("population = 3", "population = 1").replace("generations = 3", "generations = 0")
+    (root / sizer.TARGETS_FILE).write_text(targets, encoding="utf-8")
+
+    done = armgyrator("size", "bpf", cwd=root)
+
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert "binding" in lines[0] and "best margin" in lines[0]
+    assert not (root / sizer.DESIGN_FILE).exists()
+
+
+def _no_tables(root):
+    shutil.rmtree(root / "tables")
+
+
+def _other_kit_tables(root):
+    import numpy as np
+
+    path = root / "tables" / "sg13_lv_nmos.npz"
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["kit_version"] = np.array("nokit 0.0")
+    np.savez(path, **arrays)
+
+
+def _garbled_limits(root):
+    path = root / sizer.LIMITS_FILE
+    path.write_text(edit_spec(LIMITS_TEXT, "idd", old="max = 4\n", new='max = "four"\n'), encoding="utf-8")
+
+
+def _garbled_targets(root):
+    (root / sizer.TARGETS_FILE).write_text(edit_key(TARGETS_TEXT, "window.drift", "nan"), encoding="utf-8")
+
+
+@pytest.mark.parametrize("spoil, reason", [(_no_tables, "tables"), (_other_kit_tables, "nokit 0.0"),
+                                           (_garbled_limits, "idd"), (_garbled_targets, "window.drift")])
+def test_a_bad_input_leaves_the_design_file_untouched(spoil, reason, armgyrator, tmp_path):
+    root = tmp_path / "work"
+    shutil.copytree(REPOSITORY / "signoff", root / "signoff")
+    shutil.copytree(REPOSITORY / "tables", root / "tables")
+    shutil.copytree(REPOSITORY / "design", root / "design")
+    before = (root / sizer.DESIGN_FILE).read_bytes()
+    spoil(root)
+
+    done = armgyrator("size", "bpf", "--best", cwd=root)
+
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert reason in lines[0]
+    assert (root / sizer.DESIGN_FILE).read_bytes() == before
