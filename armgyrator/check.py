@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__, filter as tank_model, measure, spice
+from . import __version__, filter as tank_model, lq_grid, measure, spice
 from .netlist import environment, write_atomic
 
 CHECK_FILE = Path("design") / "bpf.check.csv"
@@ -30,9 +30,7 @@ COLUMNS = ("corner", "temp_c", "vdd", "ca_code", "rf_code", "rx_code", "fc_ghz",
 START_HZ, STOP_HZ, POINTS = 1.0e9, 4.0e9, 301
 
 PROCESSES = ("tt", "ss", "ff")
-BIAS_STEPS = 4
-SETTLED_CURRENT = 1e-3
-SETTLED_V = 1e-3
+BIAS_STEPS = lq_grid.BIAS_STEPS
 
 
 class CheckError(Exception):
@@ -68,12 +66,9 @@ def simulate(tank, op, corner, vdd, sweeps, folder):
     """Run one deck; return {sweep name: (frequency, complex v(out))}."""
     run = spice.run(deck(tank, op, corner, vdd, sweeps), folder, name="check.sp")
     found = spice.values(run.log, ("i1_op", "i2_op", "n2_op"))
-    g = op.gyrator
-    for name, wanted in (("i1_op", g.i1_a), ("i2_op", g.i2_a)):
-        if abs(found[name] - wanted) > SETTLED_CURRENT * wanted:
-            raise CheckError(f"{corner.name} {vdd} V: the bench's {name} is {found[name]:.6g} A, not {wanted:.6g} A")
-    if abs(found["n2_op"] - g.n2_v) > SETTLED_V:
-        raise CheckError(f"{corner.name} {vdd} V: the servo left n2 at {found['n2_op']:.4f} V, not {g.n2_v} V")
+    reason = lq_grid.unsettled(found, op.gyrator)
+    if reason:
+        raise CheckError(f"{corner.name} {vdd} V: {reason}")
     result = {}
     for sweep in sweeps:
         columns = spice.wrdata(Path(folder) / f"{sweep.name}.dat", ("re_out", "im_out"), POINTS)

@@ -235,13 +235,20 @@ def simulate(point, corner, op, folder, supply=False, tank=None):
     """Run one bench; return v(out) (Zin, or the supply transfer) and the operating point."""
     run = spice.run(bench(point, corner, op, supply, tank), folder, name=f"{point.name}.sp")
     found = spice.values(run.log, SIMULATED)
-    g = point.gyrator
-    for name, wanted in (("i1_op", g.i1_a), ("i2_op", g.i2_a)):
-        if abs(found[name] - wanted) > SETTLED_CURRENT * wanted:
-            raise GridError(f"{point.name}: the bench's {name} is {found[name]:.6g} A, not {wanted:.6g} A")
-    if abs(found["n2_op"] - g.n2_v) > SETTLED_V:
-        raise GridError(f"{point.name}: the bench's servo left n2 at {found['n2_op']:.4f} V, not {g.n2_v} V")
+    reason = unsettled(found, point.gyrator)
+    if reason:
+        raise GridError(f"{point.name}: {reason}")
     return complex(found["re_out"], found["im_out"]), found
+
+
+def unsettled(found, gyrator):
+    """Why a bench's bias and servo have not settled to the gyrator's currents and n2, or None."""
+    for name, wanted in (("i1_op", gyrator.i1_a), ("i2_op", gyrator.i2_a)):
+        if abs(found[name] - wanted) > SETTLED_CURRENT * wanted:
+            return f"the bench's {name} is {found[name]:.6g} A, not {wanted:.6g} A"
+    if abs(found["n2_op"] - gyrator.n2_v) > SETTLED_V:
+        return f"the bench's servo left n2 at {found['n2_op']:.4f} V, not {gyrator.n2_v} V"
+    return None
 
 
 def _peak_rf(point, op, corner):

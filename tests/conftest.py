@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from armgyrator import sizer
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 
@@ -30,3 +32,15 @@ def workspace(tmp_path):
     root.mkdir()
     shutil.copytree(REPOSITORY / "design", root / "design")
     return root
+
+
+@pytest.fixture(scope="session")
+def targets():
+    """The committed design targets of the filter."""
+    return sizer.read_targets(REPOSITORY / sizer.TARGETS_FILE)
+
+
+@pytest.fixture(scope="session")
+def limits():
+    """The specification's numbers that the sizer works to."""
+    return sizer.read_limits(REPOSITORY / sizer.LIMITS_FILE)

@@ -13,16 +13,6 @@ from armgyrator import filter as tank_model
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def targets():
-    return sizer.read_targets(REPOSITORY / sizer.TARGETS_FILE)
-
-
-@pytest.fixture(scope="module")
-def limits():
-    return sizer.read_limits(REPOSITORY / sizer.LIMITS_FILE)
-
-
 # Picks
 
 @pytest.mark.parametrize("gs, index", [([0.030, 0.018, 0.010], 1), ([0.010, 0.018, 0.030], 1),

@@ -16,16 +16,6 @@ TARGETS_TEXT = (REPOSITORY / sizer.TARGETS_FILE).read_text(encoding="utf-8")
 LIMITS_TEXT = (REPOSITORY / sizer.LIMITS_FILE).read_text(encoding="utf-8")
 
 
-@pytest.fixture(scope="module")
-def targets():
-    return sizer.read_targets(REPOSITORY / sizer.TARGETS_FILE)
-
-
-@pytest.fixture(scope="module")
-def limits():
-    return sizer.read_limits(REPOSITORY / sizer.LIMITS_FILE)
-
-
 def named(rows, name):
     found = [row for row in rows if row.name == name]
     assert len(found) == 1, f"{len(found)} rows named {name}"
