@@ -3,11 +3,10 @@
 import math
 import re
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
-from armgyrator import check, lq_grid, nodal, sizer, tables
+from armgyrator import check, lq_grid, nodal, tables
 from armgyrator import filter as tank_model
 
 REPOSITORY = Path(__file__).resolve().parents[1]
