@@ -96,7 +96,7 @@ def at_corner(gyrator, corners, corner, vdd, nmos, pmos, reference=None):
                           vsb=0.0, fingers=gyrator.m1.fingers)["vgs"]
     i2 = gyrator.i2_a
     for _ in range(PASSES):
-        vddf = vdd - gyrator.rail.r_ohm * (i1 + i2)
+        vddf = replace(gyrator, vdd=vdd, i1_a=i1, i2_a=i2).rail_level()
         if vddf - out < 0.1:
             raise BiasError(f"M2 has {vddf - out:.3f} V across it at {corner.name} and {vdd} V")
         i2 = _current(nmos, corner, gyrator.m2, gm2, vddf - out, out, "M2", gyrator.i2_a)

@@ -1,10 +1,10 @@
 """The sizer's design checked in ngspice at every corner, temperature, supply and Ca code.
 
 For each process, one deck at 27 C and 1.2 V sweeps the admittance at out with
-in open for every Ca and Rf code, and we take the Rf code whose signed g lies
-nearest the sizer's aim. A second deck sweeps the transfer from a 50 ohm
-source for every Rx code at those Rf codes, and we take the Rx code of the
-best worst margin of loaded Q and gain. One deck per process, temperature and
+in open for every Ca and Q code, and we take the Q code whose signed g lies
+nearest the Ca code's one aim. A second deck sweeps the transfer from a 50 ohm
+source for every Rx code at those Q codes, and we take the Rx code of the best
+worst margin of loaded Q and gain. One deck per process, temperature and
 supply then holds the codes and sweeps every Ca code.
 """
 
@@ -12,18 +12,18 @@ import csv
 import io
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import __version__, filter as tank_model, lq_grid, measure, spice
+from . import __version__, filter as tank_model, lq_grid, measure, nodal, regulator, spice
 from .netlist import environment, write_atomic
 
 CHECK_FILE = Path("design") / "bpf.check.csv"
 RUNS_FOLDER = Path("build") / "size_check"
 GENERATOR = "armgyrator size bpf --check"
-COLUMNS = ("corner", "temp_c", "vdd", "ca_code", "rf_code", "rx_code", "fc_ghz", "q_loaded", "gain_db", "g_model",
+COLUMNS = ("corner", "temp_c", "vdd", "ca_code", "q_code", "rx_code", "fc_ghz", "q_loaded", "gain_db", "g_model",
            "g_ngspice")
 
 # Sweep around the band, fine enough that the interpolation of fc and C stays within 1%
@@ -31,6 +31,15 @@ START_HZ, STOP_HZ, POINTS = 1.0e9, 4.0e9, 301
 
 PROCESSES = ("tt", "ss", "ff")
 BIAS_STEPS = lq_grid.BIAS_STEPS
+
+# The bench's servo: a clamped gain behind a low-pass, which settles where an integrator may not
+SERVO = {"gain": 1000.0, "high": 1.4}
+
+# The reference diode of M1's load mirror
+DIODE_FINGERS = 2
+
+# How far M1's mirrored current may sit from the model's before the bench counts as broken
+MIRROR_TOLERANCE = 0.1
 
 
 class CheckError(Exception):
@@ -41,7 +50,7 @@ class CheckError(Exception):
 class Sweep:
     name: str
     ca: int
-    rf: int
+    q: int
     rx: int
     driven: bool
 
@@ -51,22 +60,44 @@ def _levels(code, bits, vdd, inverted):
     return [(0.0 if inverted else vdd) if (code >> bit) & 1 else (vdd if inverted else 0.0) for bit in range(bits)]
 
 
-def deck(tank, op, corner, vdd, sweeps):
+def diode(gyrator):
+    return nodal.Mos(DIODE_FINGERS * gyrator.load.w_um / gyrator.load.fingers, gyrator.load.l_um, DIODE_FINGERS)
+
+
+def deck(tank, op, corner, vdd, rail, i1_a, dac, sweeps, bypass):
+    """One bench: i1_a is M1's current at a DAC factor of 1, and each sweep's Q code scales it. bypass holds
+    the plate and count of the capacitor on the load mirror's gate."""
+    ratio = DIODE_FINGERS / op.gyrator.load.fingers
     levels = [{"name": s.name, "driven": s.driven, "ca": _levels(s.ca, len(tank.bank.units), vdd, False),
-               "rf": _levels(s.rf, tank.rf.bits(), vdd, True), "rx": _levels(s.rx, tank.rx.bits(), vdd, True)}
+               "rx": _levels(s.rx, tank.rx.bits(), vdd, True), "reference_a": i1_a * dac.factor(s.q) * ratio}
               for s in sweeps]
-    guess = {"out": op.out, "n3": op.n3, "vsg_load": op.load.vgs, "vgs_sink": op.sink.vgs}
+    guess = {"out": op.out, "n3": op.n3, "vgs_sink": op.sink.vgs}
     return environment(trim=True).get_template("tank_check.sp.j2").render(
         corner=corner, sections=corner.sections, vdd=vdd, g=op.gyrator, tank=tank, guess=guess, sweeps=levels,
-        bias_steps=BIAS_STEPS, source_ohm=tank_model.SOURCE_OHM, open_ohm=tank_model.OPEN_OHM,
-        load_farad=tank_model.LOAD_FARAD, points=POINTS, start_hz=START_HZ, stop_hz=STOP_HZ)
+        rail={"vddf": rail.vddf, **regulator.rail(rail).__dict__}, diode=diode(op.gyrator), bypass=bypass,
+        reference_a=levels[0]["reference_a"] if levels else i1_a * ratio, servo=SERVO, bias_steps=BIAS_STEPS,
+        source_ohm=tank_model.SOURCE_OHM, open_ohm=tank_model.OPEN_OHM, load_farad=tank_model.LOAD_FARAD,
+        points=POINTS, start_hz=START_HZ, stop_hz=STOP_HZ)
 
 
-def simulate(tank, op, corner, vdd, sweeps, folder):
+def unsettled(found, op, i1_a):
+    """Why a bench's sink, servo or mirror has not settled, or None."""
+    reason = lq_grid.unsettled({**found, "i1_op": op.gyrator.i1_a}, op.gyrator)
+    if reason:
+        return reason
+    if abs(found["i1_op"] - i1_a) > MIRROR_TOLERANCE * i1_a:
+        return f"the bench's mirror gives M1 {found['i1_op']:.6g} A, not about {i1_a:.6g} A"
+    return None
+
+
+def simulate(design, op, corner, vdd, rail, i1_a, sweeps, folder):
     """Run one deck; return {sweep name: (frequency, complex v(out))}."""
-    run = spice.run(deck(tank, op, corner, vdd, sweeps), folder, name="check.sp")
+    dac = design.dac
+    text = deck(design.tank, op, corner, vdd, rail, i1_a, dac, sweeps, design.bypass)
+    run = spice.run(text, folder, name="check.sp")
     found = spice.values(run.log, ("i1_op", "i2_op", "n2_op"))
-    reason = lq_grid.unsettled(found, op.gyrator)
+    first = i1_a * dac.factor(sweeps[0].q)
+    reason = unsettled(found, op, first)
     if reason:
         raise CheckError(f"{corner.name} {vdd} V: {reason}")
     result = {}
@@ -103,6 +134,16 @@ def nearest(gs, aim):
     return distance.index(min(distance))
 
 
+def least_fall(gs):
+    """(the least fall of g from one Q code to the next, the lower code); a g that cannot be read counts
+    as no fall at all."""
+    if len(gs) < 2:
+        raise CheckError("g over the Q codes needs at least two codes")
+    falls = [(a - b if math.isfinite(a) and math.isfinite(b) else -math.inf, code)
+             for code, (a, b) in enumerate(zip(gs, gs[1:]))]
+    return min(falls)
+
+
 def best(figures, q_min, gain_min_db):
     """The index of the (loaded Q, gain in dB) pair of the largest worst margin; of equal ones the first."""
     def score(pair):
@@ -117,61 +158,85 @@ def best(figures, q_min, gain_min_db):
     return scores.index(max(scores))
 
 
-def trim(ctx, tank, process, aims, folder):
-    """Rf and Rx codes for each Ca code at 27 C and 1.2 V, from ngspice: [(ca, rf, rx)]."""
+def _condition(ctx, design, process, temp, vdd):
+    """The operating point at DAC factor 1, the corner, the rail and M1's current there."""
+    rail = design.rails[(process, temp, vdd)]
+    circuit = replace(design.circuit, vddf=rail.vddf, rail=regulator.rail(rail))
+    op = ctx.operating_point(circuit, process, temp, vdd)
+    return op, ctx.corner(process, temp), rail, op.gyrator.i1_a
+
+
+def trim(ctx, design, process, folder):
+    """Q and Rx codes for each Ca code at 27 C and 1.2 V, from ngspice: ([(ca, q, rx)], lines where g does
+    not fall with the Q code)."""
     t = ctx.targets
     temp, vdd = t["temperature.trim_c"], t["supply.trim_v"]
-    corner = ctx.corner(process, temp)
-    op = ctx.operating_point(tank.gyrator, process, temp, vdd)
-    rf_codes = range(2 ** tank.rf.bits())
-    sweeps = [Sweep(f"ca{ca}rf{rf}", ca, rf, 0, False) for ca in range(8) for rf in rf_codes]
-    found = simulate(tank, op, corner, vdd, sweeps, Path(folder) / f"{process}_rf")
-    chosen_rf = {}
+    op, corner, rail, i1_a = _condition(ctx, design, process, temp, vdd)
+    aims = {entry["ca"]: entry["aim"] for entry in design.trim[process]}
+    tank, dac = design.tank, design.dac
+    q_codes = range(dac.codes())
+    sweeps = [Sweep(f"ca{ca}q{q}", ca, q, 0, False) for ca in range(8) for q in q_codes]
+    found = simulate(design, op, corner, vdd, rail, i1_a, sweeps, Path(folder) / f"{process}_q")
+    chosen_q, rising = {}, []
     for ca in range(8):
-        chosen_rf[ca] = nearest([signed_g(*found[f"ca{ca}rf{rf}"])[0] for rf in rf_codes], aims[process])
+        gs = [signed_g(*found[f"ca{ca}q{q}"])[0] for q in q_codes]
+        chosen_q[ca] = nearest(gs, aims[ca])
+        fall, code = least_fall(gs)
+        if not fall > 0:
+            rising.append(f"{corner.name} {vdd:g} V ca {ca}: g does not fall from Q code {code} to {code + 1} "
+                          f"({gs[code]:+.5f} to {gs[code + 1]:+.5f})")
 
-    sweeps = [Sweep(f"ca{ca}rx{rx}", ca, chosen_rf[ca], rx, True) for ca in range(8)
+    sweeps = [Sweep(f"ca{ca}rx{rx}", ca, chosen_q[ca], rx, True) for ca in range(8)
               for rx in range(2 ** tank.rx.bits())]
-    found = simulate(tank, op, corner, vdd, sweeps, Path(folder) / f"{process}_rx")
+    found = simulate(design, op, corner, vdd, rail, i1_a, sweeps, Path(folder) / f"{process}_rx")
     codes = []
     for ca in range(8):
         figures = [loaded(*found[f"ca{ca}rx{rx}"]) for rx in range(2 ** tank.rx.bits())]
-        codes.append((ca, chosen_rf[ca], best(figures, ctx.limits.q_min, ctx.limits.gain_min_db)))
-    return codes
+        codes.append((ca, chosen_q[ca], best(figures, ctx.limits.q_min, ctx.limits.gain_min_db)))
+    return codes, rising
 
 
-def hold(ctx, tank, process, temp, vdd, codes, folder):
+def hold(ctx, design, process, temp, vdd, codes, folder):
     """The rows of one process, temperature and supply with the codes held."""
-    corner = ctx.corner(process, temp)
-    op = ctx.operating_point(tank.gyrator, process, temp, vdd)
+    op, corner, rail, i1_a = _condition(ctx, design, process, temp, vdd)
+    tank, dac = design.tank, design.dac
     sweeps = []
-    for ca, rf, rx in codes:
-        sweeps += [Sweep(f"ca{ca}open", ca, rf, rx, False), Sweep(f"ca{ca}driven", ca, rf, rx, True)]
-    found = simulate(tank, op, corner, vdd, sweeps, folder)
+    for ca, q, rx in codes:
+        sweeps += [Sweep(f"ca{ca}open", ca, q, rx, False), Sweep(f"ca{ca}driven", ca, q, rx, True)]
+    found = simulate(design, op, corner, vdd, rail, i1_a, sweeps, folder)
     rows = []
-    for ca, rf, rx in codes:
+    for ca, q, rx in codes:
         g, fc = signed_g(*found[f"ca{ca}open"])
-        q, gain = loaded(*found[f"ca{ca}driven"])
+        response = loaded(*found[f"ca{ca}driven"])
         try:
-            model = tank_model.figures(tank, op, corner, tank_model.Codes(ca, rf, rx), ctx.switches).g
-        except tank_model.FilterError:
+            scaled = replace(op.gyrator, i1_a=i1_a * dac.factor(q))
+            here = nodal.operating_point(scaled, corner, ctx.nmos, ctx.pmos)
+            model = tank_model.figures(tank, here, corner, tank_model.Codes(ca, rx), ctx.switches).g
+        except (tank_model.FilterError, nodal.NodalError):
             model = math.nan
-        rows.append({"corner": corner.name, "temp_c": temp, "vdd": vdd, "ca_code": ca, "rf_code": rf, "rx_code": rx,
-                     "fc_ghz": fc / 1e9, "q_loaded": q, "gain_db": gain, "g_model": model, "g_ngspice": g})
+        rows.append({"corner": corner.name, "temp_c": temp, "vdd": vdd, "ca_code": ca, "q_code": q, "rx_code": rx,
+                     "fc_ghz": fc / 1e9, "q_loaded": response[0], "gain_db": response[1], "g_model": model,
+                     "g_ngspice": g})
     return rows
 
 
-def run(ctx, tank, aims, root=".", jobs=1, folder=None):
-    """Trim each process in ngspice, then hold the codes at every temperature and supply; return (rows, runs)."""
+def run(ctx, design, root=".", jobs=1, folder=None):
+    """Trim each process in ngspice, then hold the codes at every temperature and supply.
+
+    Return (rows, lines where g does not fall with the Q code, runs).
+    """
     t = ctx.targets
     folder = Path(root) / (RUNS_FOLDER if folder is None else Path(folder))
     processes = PROCESSES
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = dict(zip(processes, pool.map(lambda p: trim(ctx, tank, p, aims, folder / "trim"), processes)))
-        tasks = [(p, temp, vdd) for p in processes for temp in t["temperature.levels_c"] for vdd in t["supply.levels_v"]]
-        held = list(pool.map(lambda task: hold(ctx, tank, *task, codes[task[0]],
+        trimmed = dict(zip(processes, pool.map(lambda p: trim(ctx, design, p, folder / "trim"), processes)))
+        codes = {process: found[0] for process, found in trimmed.items()}
+        tasks = [(p, temp, vdd) for p in processes for temp in t["temperature.levels_c"]
+                 for vdd in t["supply.levels_v"]]
+        held = list(pool.map(lambda task: hold(ctx, design, *task, codes[task[0]],
                                                folder / f"{task[0]}_{int(task[1])}c_{task[2]:g}v"), tasks))
-    return [row for rows in held for row in rows], 2 * len(processes) + len(tasks)
+    rising = [line for process in processes for line in trimmed[process][1]]
+    return [row for rows in held for row in rows], rising, 2 * len(processes) + len(tasks)
 
 
 def text(rows):

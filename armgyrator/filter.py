@@ -1,11 +1,12 @@
-"""Small-signal model of the whole tank: the gyrator, the Ca bank, the Rf and Rx ladders and Cin.
+"""Small-signal model of the whole tank: the gyrator, the Ca bank, the Rx ladder and Cin.
 
-The tank node out carries the active inductor, whose feedback path is now the
-switched Rf ladder between two coupling capacitors, the three switched cmim
-units of the Ca bank with a fixed capacitor, the 50 fF load, and the Rx
-ladder behind Cin towards in. Both ladders sit at ground potential and every
-switch is an NMOS. The model gives the tank's own loss g with in open, fc,
-and x, loaded Q and gain with in driven from 50 ohm.
+The tank node out carries the active inductor, whose feedback path is a fixed
+Rf of rppd and rsil bars in series with the coupling capacitor Cc, the three
+switched cmim units of the Ca bank with a fixed capacitor, the 50 fF load,
+and the Rx ladder behind Cin towards in. The ladder sits at ground potential
+and every switch is an NMOS. The Q code sets M1's current and so arrives
+with the operating point. The model gives the tank's own loss g with in
+open, fc, and x, loaded Q and gain with in driven from 50 ohm.
 """
 
 import math
@@ -81,9 +82,9 @@ class Bank:
 @dataclass(frozen=True)
 class Tank:
     gyrator: nodal.Gyrator
-    coupling: nodal.Plate  # plate of each of the two capacitors around the Rf ladder
-    coupling_count: int  # plates in parallel in each of them
-    rf: Ladder
+    rf: tuple  # Segments of Rf in series from n2
+    coupling: nodal.Plate  # plate of Cc
+    coupling_count: int  # plates of Cc in parallel
     rx: Ladder
     cin: nodal.Plate
     bank: Bank
@@ -92,7 +93,6 @@ class Tank:
 @dataclass(frozen=True)
 class Codes:
     ca: int
-    rf: int
     rx: int
 
 
@@ -141,26 +141,41 @@ def resistance(ladder, code, section, temp, switch_model, corner, vdd):
     return total + 1 / conductance
 
 
+def _bar(net, a, b, resistor):
+    net.conductance(a, b, 1 / resistor.r)
+    net.capacitance(a, GROUND, resistor.c_end)
+    net.capacitance(b, GROUND, resistor.c_end)
+
+
+def _series(net, name, segments, start, end, section, temp):
+    """Stamp segments in series from start to end."""
+    here = start
+    for index, segment in enumerate(segments):
+        there = end if index == len(segments) - 1 else net.node(f"{name}.{index + 1}")
+        _bar(net, here, there, _resistor(segment, section, temp))
+        here = there
+
+
+def rf_ohm(tank, section, temp):
+    return sum(_resistor(segment, section, temp).r for segment in tank.rf)
+
+
 def _ladder(net, name, ladder, code, start, end, section, temp, switch_model, corner, vdd):
     """Stamp a ladder between two nodes, with its tie to vss at the start."""
     tie = passives.resistor("rhigh", ladder.tie.w_um, ladder.tie.l_um, section, temp)
     net.conductance(start, GROUND, 1 / tie.r)
     net.capacitance(start, GROUND, tie.c_end)
-
-    def bar(a, b, resistor):
-        net.conductance(a, b, 1 / resistor.r)
-        net.capacitance(a, GROUND, resistor.c_end)
-        net.capacitance(b, GROUND, resistor.c_end)
+    bar = lambda a, b, resistor: _bar(net, a, b, resistor)
 
     # Base in series
+    if ladder.across is None:
+        _series(net, name, ladder.base, start, end, section, temp)
+        return
     here = start
     for index, segment in enumerate(ladder.base):
-        last = index == len(ladder.base) - 1 and ladder.across is None
-        there = end if last else net.node(f"{name}.{index + 1}")
+        there = net.node(f"{name}.{index + 1}")
         bar(here, there, _resistor(segment, section, temp))
         here = there
-    if ladder.across is None:
-        return
 
     # Shunted segment and its switched steps
     bar(here, end, _resistor(ladder.across, section, temp))
@@ -179,17 +194,15 @@ def network(tank, op, corner, codes, switch_model, driven):
     section, cap = kit.PASSIVES[corner.res], kit.PASSIVES[corner.cap]
     temp, vdd = corner.temp, op.gyrator.vdd
 
-    # The ladder replaces the gyrator cell's own feedback node
-    net = nodal.Network((*(name for name in nodal.NODES if name != "nfb"), nodal.SUPPLY))
+    net = nodal.Network((*nodal.NODES, nodal.SUPPLY))
     nodal.stamp_core(net, op)
-    coupling = tank.coupling_count * passives.cmim(tank.coupling.w_um, tank.coupling.l_um, cap, temp)
 
-    # Rf ladder between its coupling capacitors. It starts at n3, so that the switches' capacitance sits
-    # on the n2 side, where it moves g about half as much as beside the gate of M2.
-    start, end = net.node("rf.0"), net.node("rf.end")
-    net.capacitance("n3", start, coupling)
-    net.capacitance(end, "n2", coupling)
-    _ladder(net, "rf", tank.rf, codes.rf, start, end, section, temp, switch_model, corner.name, vdd)
+    # Rf from n2 and Cc to n3
+    if not tank.rf:
+        raise FilterError("the tank has no Rf")
+    _series(net, "rf", tank.rf, "n2", "nfb", section, temp)
+    coupling = tank.coupling_count * passives.cmim(tank.coupling.w_um, tank.coupling.l_um, cap, temp)
+    net.capacitance("nfb", "n3", coupling)
 
     # Rx ladder from in, and Cin to out
     source, tail = net.node("in"), net.node("rx.end")

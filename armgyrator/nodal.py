@@ -59,7 +59,11 @@ class Plate:
 
 @dataclass(frozen=True)
 class Rail:
-    """The vddf rail: a series resistor from vdd and a decap with its damping resistor."""
+    """The vddf rail at RF: a series resistor from vdd and a decap with its damping resistor.
+
+    For the regulated rail the resistor is the pass device's output resistance
+    and the damping resistor the decap's own loss.
+    """
     r_ohm: float
     c_farad: float
     damping_ohm: float
@@ -79,6 +83,12 @@ class Gyrator:
     rail: Rail
     n2_v: float = 0.6
     vdd: float = 1.2
+    vddf: float | None = None  # the regulated rail's level; without one vddf is vdd less the rail's drop
+
+    def rail_level(self):
+        if self.vddf is not None:
+            return self.vddf
+        return self.vdd - self.rail.r_ohm * (self.i1_a + self.i2_a)
 
 
 @dataclass(frozen=True)
@@ -148,7 +158,7 @@ def operating_point(gyrator, corner, nmos, pmos):
     g = gyrator
     if g.i1_a <= 0 or g.i2_a <= 0:
         raise NodalError(f"branch currents must be positive, not {g.i1_a} A and {g.i2_a} A")
-    vddf = g.vdd - g.rail.r_ohm * (g.i1_a + g.i2_a)
+    vddf = g.rail_level()
 
     m1 = _device(nmos, corner.name, g.m1, g.i1_a, g.n2_v, 0.0, "M1")
     out = m1.vgs

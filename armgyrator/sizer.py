@@ -1,13 +1,10 @@
 """The corner-aware sizer of the filter bpf.
 
-The sizer searches the gyrator's widths, length and branch currents, the
-coupling capacitors of the Rf ladder and the rsil share of Rf with scipy's
-differential evolution, on the tank's own loss g with the trim set at 27 C
-and 1.2 V and held over temperature and supply. It then builds the Ca bank,
-the Rf and Rx ladders and the trim table for the best candidate and
-evaluates every row at every corner, temperature, supply and Ca code. Each
-row carries a margin scaled to its own limit, and the design's figure of
-merit is the worst of them.
+A differential evolution ranks candidates of the gyrator, Rf, Cc and the
+regulated rail's reference on a proxy of the tank's loss trimmed by M1's
+current. The start and the best few are built in full (the Ca bank along the
+trim table, the Q DAC, the Rx ladder and one aim per Ca code) and every row is
+evaluated at every corner, temperature, supply and Ca code with the codes held.
 """
 
 import json
@@ -20,7 +17,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from . import __version__, bias, check, design, filter as tank_model, kit, nodal, passives, spice, switches, tables
+from . import (__version__, bias, check, design, filter as tank_model, kit, nodal, passives, reference, regulator,
+               spice, switches, tables)
 from .netlist import write_atomic
 
 TARGETS_FILE = Path("design") / "bpf.targets.toml"
@@ -72,6 +70,7 @@ class Limits:
     gain_max_db: float
     idd_max_ma: float
     psrr_fc_min_db: float
+    psrr_lf_min_db: float
 
 
 def read_limits(path=LIMITS_FILE):
@@ -79,7 +78,7 @@ def read_limits(path=LIMITS_FILE):
     data = _toml(path, "limits file")
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     wanted = {"fc_lowest": "max", "fc_highest": "min", "q_loaded": "min", "gain": "min",
-              "idd": "max", "psrr_fc": "min"}
+              "idd": "max", "psrr_fc": "min", "psrr_lf": "min"}
     for name, side in wanted.items():
         if name not in rows:
             raise SizerError(f"the limits file {path} has no spec row '{name}'")
@@ -89,36 +88,60 @@ def read_limits(path=LIMITS_FILE):
         raise SizerError("the limits file's row 'gain' has no max")
     value = lambda name, side: _number(rows[name], side, f"limits file's row '{name}'")
     return Limits(value("fc_lowest", "max"), value("fc_highest", "min"), value("q_loaded", "min"),
-                  value("gain", "min"), value("gain", "max"), value("idd", "max"), value("psrr_fc", "min"))
+                  value("gain", "min"), value("gain", "max"), value("idd", "max"), value("psrr_fc", "min"),
+                  value("psrr_lf", "min"))
 
 
 TARGET_KEYS = (
     "supply.levels_v", "supply.trim_v", "temperature.levels_c", "temperature.trim_c",
-    "window.g_low", "window.g_high", "window.drift", "window.rf_step", "window.rx_step",
-    "headroom.servo_v", "headroom.saturation_v", "budget.typical_ma", "budget.bias_ma",
-    "rail.r_ohm", "rail.decap_pf", "rail.damping_ohm", "rail.rc_ns", "servo.path_gain", "servo.settle_hz",
+    "window.g_low", "window.g_high", "window.drift", "window.line", "window.q_step", "window.rx_step",
+    "headroom.servo_v", "headroom.saturation_v", "budget.largest_ma", "budget.bias_ma",
+    "rail.level_v", "rail.ctat_share", "rail.line_mv", "rail.phase_margin_deg", "rail.quiescent_ma",
+    "rail.low_hz", "rail.pass_w_um", "rail.pass_l_um", "rail.decap_pf", "rail.esr_ohm", "rail.level_step",
+    "rail.level_bits",
+    "servo.path_gain", "servo.settle_hz",
     "gyrator.n2_v", "gyrator.finger_um", "gyrator.m1_lengths_um", "gyrator.m2_lengths_um", "gyrator.w1_um",
-    "gyrator.w2_um", "gyrator.i1_ma", "gyrator.i2_ma", "gyrator.coupling_pf", "gyrator.bias_l_um",
-    "gyrator.bias_density_ua_um", "gyrator.rb.w_um", "gyrator.rb.l_um", "ladders.rf_bits", "ladders.rx_bits",
-    "ladders.rf_w_um", "ladders.rx_w_um", "ladders.switch.l_um", "ladders.switch.ron_share",
-    "ladders.tie.w_um", "ladders.tie.l_um", "ladders.rsil_share", "bank.units", "bank.switch.w_um",
-    "bank.switch.l_um", "bank.switch.fingers", "bank.hold.w_um", "bank.hold.l_um",
-    "search.seed", "search.population", "search.generations", "search.start.w1_um", "search.start.w2_um",
+    "gyrator.w2_um", "gyrator.i1_ma", "gyrator.i2_ma", "gyrator.cc_pf", "gyrator.rf_ohm", "gyrator.rf_w_um",
+    "gyrator.rsil_share", "gyrator.bias_l_um", "gyrator.bias_density_ua_um", "gyrator.bypass_pf",
+    "gyrator.rb.w_um", "gyrator.rb.l_um",
+    "dac.lsb", "dac.margin_lsb", "dac.factor",
+    "ladders.rx_bits", "ladders.rx_w_um", "ladders.switch.l_um", "ladders.switch.ron_share",
+    "ladders.tie.w_um", "ladders.tie.l_um", "bank.units", "bank.switch_l_um", "bank.cap_q", "bank.cap_q_hz",
+    "bank.hold.w_um", "bank.hold.l_um",
+    "search.seed", "search.population", "search.generations", "search.finalists", "search.start.w1_um", "search.start.w2_um",
     "search.start.l1_um", "search.start.l2_um", "search.start.i1_ma", "search.start.i2_ma",
-    "search.start.coupling_pf", "search.start.rsil_share",
+    "search.start.cc_pf", "search.start.rf_ohm", "search.start.rsil_share", "search.start.level_v",
+    "search.start.ctat_share",
 )
 
 
 # Targets that are lists; every other target is one number
 TARGET_LISTS = {"supply.levels_v": None, "temperature.levels_c": None, "gyrator.m1_lengths_um": None,
                 "gyrator.m2_lengths_um": None, "gyrator.w1_um": 2, "gyrator.w2_um": 2, "gyrator.i1_ma": 2,
-                "gyrator.i2_ma": 2, "gyrator.coupling_pf": 2,
-                "ladders.rsil_share": 2, "servo.path_gain": 2}
+                "gyrator.i2_ma": 2, "gyrator.cc_pf": 2, "gyrator.rf_ohm": 2, "gyrator.rsil_share": 2,
+                "rail.level_v": 2, "rail.ctat_share": 2, "rail.low_hz": 2, "dac.factor": 2, "servo.path_gain": 2}
+
+# Keys of the Rf ladder, which left the design with the Q trim by current
+RETIRED = ("ladders.rf_bits", "ladders.rf_w_um", "ladders.rsil_share", "gyrator.coupling_pf", "window.rf_step")
+
+
+def _keys(table, prefix=""):
+    for key, value in table.items():
+        dotted = f"{prefix}{key}"
+        if isinstance(value, dict):
+            yield from _keys(value, dotted + ".")
+        else:
+            yield dotted
 
 
 def read_targets(path=TARGETS_FILE):
     """Our own design targets, every key present and a number, or a list of numbers where one is due."""
     data = _toml(path, "targets file")
+    for key in _keys(data):
+        if key in RETIRED:
+            raise SizerError(f"the targets file {path} names '{key}' of the Rf ladder, which left the design")
+        if key not in TARGET_KEYS:
+            raise SizerError(f"the targets file {path} has an unknown key '{key}'")
     targets = {}
     for key in TARGET_KEYS:
         value = _number(data, key, "targets file")
@@ -189,9 +212,9 @@ def window_rows(g, where, targets):
             Row("g_high", where, g, targets["window.g_high"], "max", targets["window.drift"])]
 
 
-def split_rows(drift, rf_step_g, rx_step, where, targets):
+def split_rows(drift, q_step_g, rx_step, where, targets):
     return [Row("drift", where, drift, targets["window.drift"], "max", targets["window.drift"]),
-            Row("rf_step", where, rf_step_g, targets["window.rf_step"], "max", targets["window.rf_step"]),
+            Row("q_step", where, q_step_g, targets["window.q_step"], "max", targets["window.q_step"]),
             Row("rx_step", where, rx_step, targets["window.rx_step"], "max", targets["window.rx_step"])]
 
 
@@ -221,15 +244,44 @@ def idd_row(idd_ma, where, limits):
     return Row("idd", where, idd_ma, limits.idd_max_ma, "max", limits.idd_max_ma)
 
 
-def psrr_row(transfer, where, limits):
-    rejection = -20 * math.log10(abs(transfer)) if transfer != 0 else math.inf
-    return Row("psrr_fc", where, rejection, limits.psrr_fc_min_db, "min", limits.psrr_fc_min_db)
+def rejection_db(transfer):
+    return -20 * math.log10(abs(transfer)) if transfer != 0 else math.inf
+
+
+def psrr_row(transfer, where, limits, name="psrr_fc"):
+    minimum = limits.psrr_fc_min_db if name == "psrr_fc" else limits.psrr_lf_min_db
+    return Row(name, where, rejection_db(transfer), minimum, "min", minimum)
 
 
 def servo_row(tau_s, path_gain, settle_hz, where):
     """The servo's highest unity-gain frequency that keeps the Cc loop damped, against the one it needs."""
     highest = 1 / (path_gain * (1 + path_gain) * tau_s) / (2 * math.pi)
     return Row("servo", where, highest, settle_hz, "min", settle_hz)
+
+
+def rail_rows(point, where, targets):
+    """The regulator's rows at one corner and supply: it regulates, and its loop has its margin."""
+    return [Row("dropout", where, point.dropout_v, 0.0, "min", 0.05),
+            Row("pass_gate", where, point.gate_v, 0.0, "min", 0.05),
+            Row("phase_margin", where, point.phase_margin_deg, targets["rail.phase_margin_deg"], "min", 10.0)]
+
+
+def line_row(line_mv, where, targets):
+    return Row("line", where, line_mv, targets["rail.line_mv"], "max", targets["rail.line_mv"])
+
+
+def quiescent_row(quiescent_ma, targets):
+    return Row("rail_quiescent", "tt_27c 1.2 V", quiescent_ma, targets["rail.quiescent_ma"], "max",
+               targets["rail.quiescent_ma"])
+
+
+def reach_row(needed, dac, where, side):
+    """How many LSBs the DAC reaches beyond the factor that a trim needs, on one side."""
+    if side == "low":
+        spare = (needed - dac.factor(0)) / dac.lsb
+    else:
+        spare = (dac.factor(dac.codes() - 1) - needed) / dac.lsb
+    return Row(f"dac_{side}", where, spare, 0.0, "min", 1.0)
 
 
 # Candidates
@@ -259,31 +311,36 @@ def _plates(farad):
 
 @dataclass(frozen=True)
 class Candidate:
-    """The variables of the search, at tt, 27 C and 1.2 V."""
+    """The variables of the search, at tt, 27 C and 1.2 V; i1_a is M1's current at a DAC factor of 1."""
     fingers1: int
     fingers2: int
     l1_um: float
     l2_um: float
     i1_a: float
     i2_a: float
-    coupling_pf: float
+    cc_pf: float
+    rf_ohm: float
     rsil_share: float
+    level_v: float
+    ctat_share: float
 
     def coupling(self):
-        """The plate and count of each coupling capacitor, and its capacitance at typ and 27 C."""
-        plate, count = _plates(self.coupling_pf * 1e-12)
+        """The plate and count of Cc, and its capacitance at typ and 27 C."""
+        plate, count = _plates(self.cc_pf * 1e-12)
         return plate, count, count * passives.cmim(plate.w_um, plate.l_um, "typ", 27.0)
 
 
 def gyrator(candidate, targets):
+    """The gyrator of a candidate; M1's load is sized for the most current that the DAC may ask."""
     return nodal.Gyrator(
         m1=_mos(candidate.fingers1, candidate.l1_um, targets), m2=_mos(candidate.fingers2, candidate.l2_um, targets),
-        load=_bias_device(candidate.i1_a, targets), sink=_bias_device(candidate.i2_a, targets),
-        i1_a=candidate.i1_a, i2_a=candidate.i2_a, rf=nodal.Bar(targets["ladders.rf_w_um"], 4.0),
+        load=_bias_device(candidate.i1_a * max(targets["dac.factor"]), targets),
+        sink=_bias_device(candidate.i2_a, targets),
+        i1_a=candidate.i1_a, i2_a=candidate.i2_a, rf=nodal.Bar(targets["gyrator.rf_w_um"], 4.0),
         cc=candidate.coupling()[0],
         rb=nodal.Bar(targets["gyrator.rb.w_um"], targets["gyrator.rb.l_um"]),
-        rail=nodal.Rail(targets["rail.r_ohm"], targets["rail.decap_pf"] * 1e-12, targets["rail.damping_ohm"]),
-        n2_v=targets["gyrator.n2_v"], vdd=targets["supply.trim_v"])
+        rail=nodal.Rail(1.0, targets["rail.decap_pf"] * 1e-12, targets["rail.esr_ohm"]),
+        n2_v=targets["gyrator.n2_v"], vdd=targets["supply.trim_v"], vddf=candidate.level_v)
 
 
 class Context:
@@ -298,6 +355,7 @@ class Context:
         self.switches = switch_model
         self.evaluations = 0
         self._reference = (None, None)
+        self._biased = {}
 
     def corner(self, process, temp_c):
         name = f"{process}_{int(temp_c)}c"
@@ -305,13 +363,102 @@ class Context:
             raise SizerError(f"the tables hold no corner {name}")
         return self.corners[name]
 
-    def operating_point(self, circuit, process, temp_c, vdd):
-        corner = self.corner(process, temp_c)
-        key = (circuit.m1, circuit.m2, circuit.i1_a, circuit.i2_a)
-        if self._reference[0] != key:
-            self._reference = (key, bias.reference_gm(circuit, self.corners, self.nmos, self.pmos))
-        biased = bias.at_corner(circuit, self.corners, corner, vdd, self.nmos, self.pmos, self._reference[1])
-        return nodal.operating_point(biased, corner, self.nmos, self.pmos)
+    def biased(self, circuit, process, temp_c, vdd):
+        """The gyrator with the bias's branch currents at a corner, at a DAC factor of 1."""
+        key = (circuit, process, temp_c, vdd)
+        if key not in self._biased:
+            corner = self.corner(process, temp_c)
+            reference_key = (circuit.m1, circuit.m2, circuit.i1_a, circuit.i2_a)
+            if self._reference[0] != reference_key:
+                self._reference = (reference_key, bias.reference_gm(circuit, self.corners, self.nmos, self.pmos))
+                self._biased = {}
+            self._biased[key] = bias.at_corner(circuit, self.corners, corner, vdd, self.nmos, self.pmos,
+                                               self._reference[1])
+        return self._biased[key]
+
+    def operating_point(self, circuit, process, temp_c, vdd, factor=1.0):
+        """The operating point with M1's current at a DAC factor of the bias's current."""
+        biased = self.biased(circuit, process, temp_c, vdd)
+        if factor != 1.0:
+            biased = replace(biased, i1_a=biased.i1_a * factor)
+        return nodal.operating_point(biased, self.corner(process, temp_c), self.nmos, self.pmos)
+
+
+# The regulated rail
+
+class Supply:
+    """The regulated rail of one candidate: its reference over corners and the regulator around it.
+
+    The regulator senses vddf through its divider, so the reference is drawn at the divided level and
+    vddf follows it at the divider's inverse ratio. The CTAT current carries the process's VGS, about
+    7% each way at the shares the temperature window wants, so the sum bar is trimmed at 27 C in steps
+    of rail.level_step to bring each die to the level.
+    """
+
+    def __init__(self, ctx, level_v, ctat_share):
+        t = ctx.targets
+        self.ctx = ctx
+        self.level_v = level_v
+        self.regulator = regulator.typical(pass_w_um=t["rail.pass_w_um"], pass_l_um=t["rail.pass_l_um"],
+                                           decap_farad=t["rail.decap_pf"] * 1e-12, esr_ohm=t["rail.esr_ohm"])
+        try:
+            self.reference = reference.design(level_v * self.regulator.ratio, ctat_share, ctx, ctx.corners)
+        except reference.ReferenceError as err:
+            raise SizerError(f"the rail's reference: {err}") from None
+        self._untrimmed = {}
+
+    def untrimmed(self, process, temp_c):
+        """The reference at a corner and 1.2 V with the sum bar at its middle code."""
+        key = (process, temp_c)
+        if key not in self._untrimmed:
+            try:
+                self._untrimmed[key] = reference.voltage(self.reference, self.ctx, self.ctx.corner(process, temp_c))
+            except reference.ReferenceError as err:
+                raise SizerError(f"the rail's reference at {process}, {temp_c:g} C: {err}") from None
+        return self._untrimmed[key]
+
+    def level_code(self, process):
+        """The sum bar's code at a process, nearest the level at 27 C and within the trim's codes."""
+        t = self.ctx.targets
+        codes, step = 2 ** int(t["rail.level_bits"]), t["rail.level_step"]
+        wanted = self.level_v * self.regulator.ratio / self.untrimmed(process, t["temperature.trim_c"])
+        return min(codes - 1, max(0, round((wanted - 1) / step) + codes // 2))
+
+    def vref(self, process, temp_c):
+        """The trimmed reference at a corner."""
+        t = self.ctx.targets
+        scale = 1 + t["rail.level_step"] * (self.level_code(process) - 2 ** int(t["rail.level_bits"]) // 2)
+        return self.untrimmed(process, temp_c) * scale
+
+    def level(self, process, temp_c):
+        """vddf at a corner with no error of the loop."""
+        return self.vref(process, temp_c) / self.regulator.ratio
+
+    def point(self, process, temp_c, vdd, load_a, load_siemens):
+        return regulator.point(self.regulator, self.ctx.nmos, self.ctx.pmos, self.ctx.corner(process, temp_c).name,
+                               vdd, self.vref(process, temp_c), load_a, load_siemens)
+
+    def line_mv(self, process, temp_c, load_a, load_siemens):
+        levels = self.ctx.targets["supply.levels_v"]
+        return regulator.line_mv(self.regulator, self.ctx.nmos, self.ctx.pmos, self.ctx.corner(process, temp_c).name,
+                                 self.vref(process, temp_c), load_a, load_siemens, min(levels), max(levels))
+
+    def quiescent_a(self):
+        """The reference, the OTA and its bias, and the divider at tt, 27 C."""
+        found = reference.currents(self.reference, self.ctx, self.ctx.corner("tt", 27))
+        r = self.regulator
+        return found.quiescent_a + r.tail_a + r.bias_a + r.divider_a(self.level("tt", 27))
+
+
+def rail_load(op):
+    """The gyrator's current from vddf and its conductance there: M2's drain and M1's load, whose gate
+    follows vddf."""
+    return op.gyrator.i1_a + op.gyrator.i2_a, op.m2.gds + op.load.gds
+
+
+def on_rail(circuit, point):
+    """The gyrator on the regulated rail at one condition: its level and its impedance at RF."""
+    return replace(circuit, vddf=point.vddf, rail=regulator.rail(point))
 
 
 # Bars of a given resistance
@@ -319,6 +466,7 @@ class Context:
 # Bars shorter than SHORTEST_BAR_UM get a wider bar, up to the generator's widest
 SHORTEST_BAR_UM = 2.0
 LEAST_BAR_UM = design.LIMITS["rppd"]["l_um"][0]
+LONGEST_BAR_UM = design.LIMITS["rppd"]["l_um"][1]
 WIDEST_BAR_UM = design.LIMITS["rppd"]["w_um"][1]
 
 
@@ -342,19 +490,23 @@ def bar(kind, ohm, w_um=None):
     return tank_model.Segment(kind, width, design.to_grid(length), count)
 
 
-LONGEST_BAR_UM = design.LIMITS["rppd"]["l_um"][1]
+def rf_segments(ohm, share, targets):
+    """Rf as an rppd bar with an rsil section in series, a share of the value rsil."""
+    segments = [bar("rppd", ohm * (1 - share), targets["gyrator.rf_w_um"])]
+    if share > 0:
+        segments.append(bar("rsil", ohm * share))
+    return tuple(segments)
 
 
 # Search proxy
 
-def with_rf(op, ohm, share, section, coupling_farad=None):
-    """The operating point with Rf of ohm at typ and 27 C, a share of it rsil, at the corner's section
-    and temperature; coupling_farad, where given, is each of the two capacitors around it."""
+def with_rf(op, ohm, share, section, cc_farad):
+    """The operating point with Rf of ohm at typ and 27 C, a share of it rsil, at the corner's section and
+    temperature, and Cc of cc_farad."""
     ratio = {kind: passives.resistor(kind, 1.0, 10.0, section, op.temp_c).r
              / passives.resistor(kind, 1.0, 10.0, "typ", 27.0).r for kind in ("rppd", "rsil")}
     r = ohm * ((1 - share) * ratio["rppd"] + share * ratio["rsil"])
-    changed = replace(op, rf=passives.Resistor(r=r, c_end=op.rf.c_end, r_body=r, r_heads=0.0))
-    return changed if coupling_farad is None else replace(changed, cc_farad=coupling_farad / 2)
+    return replace(op, rf=passives.Resistor(r=r, c_end=op.rf.c_end, r_body=r, r_heads=0.0), cc_farad=cc_farad)
 
 
 def loss(op, frequency_hz):
@@ -365,72 +517,129 @@ def loss(op, frequency_hz):
     return 1 / quality
 
 
-def trim_ohm(op, target, share, section, frequency_hz, coupling_farad=None, lowest=200.0, highest=6000.0):
-    """(Rf, g there): where g falls through target on its way down, else where g is least."""
-    def g_at(r):
-        return loss(with_rf(op, r, share, section, coupling_farad), frequency_hz)
+def falling_factor(function, target, low, high, points=7):
+    """The DAC factor where function falls through target, else the end of the range nearest it: (factor,
+    value there). More of M1's current cancels more loss, so g falls as the factor rises."""
+    factors = np.geomspace(low, high, points)
+    values = []
+    for factor in factors:
+        try:
+            values.append(function(factor))
+        except (nodal.NodalError, tables.TableError, tank_model.FilterError):
+            values.append(math.nan)
+    for k in range(points - 1):
+        if math.isfinite(values[k]) and math.isfinite(values[k + 1]) and values[k] > target >= values[k + 1]:
+            found = brentq(lambda f: function(f) - target, factors[k], factors[k + 1], xtol=1e-4)
+            return found, target
+    finite = [(abs(v - target), f, v) for f, v in zip(factors, values) if math.isfinite(v)]
+    if not finite:
+        return math.nan, math.nan
+    _, factor, value = min(finite)
+    return float(factor), value
 
-    values = np.geomspace(lowest, highest, 48)
-    gs = np.array([g_at(r) for r in values])
-    for k in range(len(values) - 1):
-        if math.isfinite(gs[k]) and math.isfinite(gs[k + 1]) and gs[k] > target >= gs[k + 1]:
-            ohm = brentq(lambda r: g_at(r) - target, values[k], values[k + 1], xtol=0.01)
-            return ohm, target
-    finite = np.where(np.isfinite(gs), gs, np.inf)
-    least = int(np.argmin(finite))
-    return float(values[least]), float(finite[least])
+
+def proxy_hz(ctx, process):
+    """The lowest, middle and highest code's frequency at a process, with the bank sized at the binding
+    corners. L follows R squared under the constant-gm bias, so fc scales as 1 / (R sqrt(C))."""
+    def scale(name):
+        corner = ctx.corner(name, ctx.targets["temperature.trim_c"])
+        section, cap = kit.PASSIVES[corner.res], kit.PASSIVES[corner.cap]
+        return 1 / (passives.rsh_rppd[section] * math.sqrt(passives.cap_carea[cap]))
+
+    here = scale(process)
+    bottom = ctx.limits.fc_lowest_max_ghz * 1e9 / FC_MARGIN * here / scale("ff")
+    top = ctx.limits.fc_highest_min_ghz * 1e9 * FC_MARGIN * here / scale("ss")
+    return bottom, math.sqrt(bottom * top), top
 
 
-# The search trims Rf at each end of the band on its own, as the trim table does per Ca code
-PROXY_HZ = (1.9e9, 2.3e9)
-
-
-def conditions(ctx, circuit, process):
-    """(corner, vdd, where, operating point) at each temperature and supply of a process."""
-    t = ctx.targets
-    for temp in t["temperature.levels_c"]:
-        corner = ctx.corner(process, temp)
-        for vdd in t["supply.levels_v"]:
-            yield corner, vdd, f"{corner.name} {vdd:g} V", ctx.operating_point(circuit, process, temp, vdd)
+POSITIONS = ("lowest", "middle", "highest")
 
 
 def proxy_rows(candidate, ctx):
-    """Rows of the search: headroom and idd everywhere, and g at each end of the band with Rf trimmed per
-    process."""
+    """Rows of the search: headroom, the rail and idd at every process and temperature, and g at three
+    frequencies with one aim for every process and M1's current trimmed per process."""
     t = ctx.targets
     circuit = gyrator(candidate, t)
+    supply = Supply(ctx, candidate.level_v, candidate.ctat_share)
     coupling = candidate.coupling()[2]
     centre = (t["window.g_low"] + t["window.g_high"]) / 2
-    rows = []
+    trim_c, trim_v, low_v = t["temperature.trim_c"], t["supply.trim_v"], min(t["supply.levels_v"])
+    bounds = t["dac.factor"]
+    rows, offsets, factors = [], {}, {}
     for process in PROCESSES:
-        trim_corner = ctx.corner(process, t["temperature.trim_c"])
-        op = ctx.operating_point(circuit, process, t["temperature.trim_c"], t["supply.trim_v"])
-        section = kit.PASSIVES[trim_corner.res]
-        trims = []
-        for frequency in PROXY_HZ:
-            ohm, reached = trim_ohm(op, centre, candidate.rsil_share, section, frequency, coupling)
-            rows.append(Row("trim", f"{process} 27 C {frequency / 1e9:g} GHz", reached, centre, "max",
-                            t["window.drift"]))
-            trims.append((frequency, ohm, []))
-        for corner, vdd, where, here in conditions(ctx, circuit, process):
-            rows += headroom_rows(here, where, t)
-            for frequency, ohm, gs in trims:
-                g = loss(with_rf(here, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), frequency)
-                gs.append(g if math.isfinite(g) else math.inf)
-                rows += window_rows(g, f"{where} {frequency / 1e9:g} GHz", t)
-            if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
-                rows.append(idd_row(idd_ma(here, circuit, t), where, ctx.limits))
-        for frequency, _, gs in trims:
-            rows.append(Row("drift", f"{process} {frequency / 1e9:g} GHz", max(gs) - min(gs), t["window.drift"],
-                            "max", t["window.drift"]))
+        circuits = {temp: replace(circuit, vddf=supply.level(process, temp)) for temp in t["temperature.levels_c"]}
+
+        def g_at(temp, frequency, factor, top):
+            op = ctx.operating_point(circuits[temp], process, temp, trim_v, factor)
+            section = kit.PASSIVES[ctx.corner(process, temp).res]
+            return loss(with_rf(op, candidate.rf_ohm, candidate.rsil_share, section, coupling), frequency) \
+                + bank_loss(frequency, top, t)
+
+        frequencies = proxy_hz(ctx, process)
+        for position, frequency in zip(POSITIONS, frequencies):
+            factor, reached = falling_factor(lambda f: g_at(trim_c, frequency, f, frequencies[-1]), centre, *bounds)
+            where = f"{process} 27 C {frequency / 1e9:.3g} GHz"
+            rows.append(Row("trim", where, reached, centre, "max", t["window.drift"]))
+            if not math.isfinite(factor):
+                continue
+            factors[(process, position)] = factor
+            gs = [g_at(temp, frequency, factor, frequencies[-1]) for temp in t["temperature.levels_c"]]
+            offsets[(process, position)] = [(temp, frequency, g - reached)
+                                            for temp, g in zip(t["temperature.levels_c"], gs)]
+            rows.append(Row("drift", where, max(gs) - min(gs), t["window.drift"], "max", t["window.drift"]))
+
+        # Headroom at the lowest supply, where the servo has least room, with the most current of M1
+        most = max((f for (p, _), f in factors.items() if p == process), default=1.0)
+        for temp in t["temperature.levels_c"]:
+            op = ctx.operating_point(circuits[temp], process, temp, trim_v, most)
+            rows += headroom_rows(at_supply(op, low_v), f"{process}_{int(temp)}c {low_v:g} V", t)
+            if temp != trim_c:
+                load = rail_load(op)
+                point = supply.point(process, temp, low_v, *load)
+                rows += rail_rows(point, f"{process}_{int(temp)}c {low_v:g} V", t)
+
+    # One aim per code for every process, centring the drift of all of them
+    for position in POSITIONS:
+        spread = [offset for (_, here), values in offsets.items() if here == position for *_, offset in values]
+        if not spread:
+            continue
+        aim = centre - (max(spread) + min(spread)) / 2
+        for (process, here), values in offsets.items():
+            if here == position:
+                for temp, frequency, offset in values:
+                    rows += window_rows(aim + offset, f"{process}_{int(temp)}c {frequency / 1e9:.3g} GHz", t)
+
+    # Current at the DAC's top, which reaches a little beyond the largest trim
+    top = max(factors.values(), default=bounds[1]) + t["dac.margin_lsb"] * t["dac.lsb"]
+    for process, temp in (("ff", 85), ("tt", 27)):
+        op = ctx.operating_point(replace(circuit, vddf=supply.level(process, temp)), process, temp, trim_v, top)
+        idd = idd_ma(op, circuit, t, supply)
+        if process == "ff":
+            rows.append(idd_row(idd, f"ff_85c {trim_v:g} V, factor {top:.2f}", ctx.limits))
+        else:
+            rows.append(Row("idd_largest", f"tt_27c {trim_v:g} V, factor {top:.2f}", idd, t["budget.largest_ma"],
+                            "max", t["budget.largest_ma"]))
     return rows
 
 
-def idd_ma(op, reference, targets):
-    """Branch currents and the bias and servo, which scale with the branch currents."""
+def bank_loss(frequency_hz, top_hz, targets):
+    """The loss that the bank's switches add at a frequency, from the share of the tank's capacitance that
+    the bank puts on at the Q of its units, counted from the highest code's frequency."""
+    share = max(0.0, 1 - (frequency_hz / top_hz) ** 2)
+    return share / targets["bank.cap_q"]
+
+
+def at_supply(op, vdd):
+    """The same operating point read against another supply; with the rail regulated only the servo's
+    reach moves."""
+    return replace(op, gyrator=replace(op.gyrator, vdd=vdd))
+
+
+def idd_ma(op, reference_circuit, targets, supply):
+    """Branch currents, the bias and servo, which scale with the bias's current, and the regulator."""
     branches = op.gyrator.i1_a + op.gyrator.i2_a
-    scale = branches / (reference.i1_a + reference.i2_a)
-    return branches * 1e3 + targets["budget.bias_ma"] * scale
+    scale = op.gyrator.i2_a / reference_circuit.i2_a
+    return branches * 1e3 + targets["budget.bias_ma"] * scale + supply.quiescent_a() * 1e3
 
 
 # Search
@@ -443,9 +652,11 @@ def _candidate(vector, targets):
     def pick(lengths, where):
         return lengths[min(len(lengths) - 1, int(where * len(lengths)))]
 
-    return Candidate(fingers1, fingers2, pick(targets["gyrator.m1_lengths_um"], vector[2]),
-                     pick(targets["gyrator.m2_lengths_um"], vector[3]), round(vector[4], 6) * 1e-3,
-                     round(vector[5], 6) * 1e-3, round(vector[6], 2), round(vector[7], 3))
+    value = [float(item) for item in vector]
+    return Candidate(fingers1, fingers2, pick(targets["gyrator.m1_lengths_um"], value[2]),
+                     pick(targets["gyrator.m2_lengths_um"], value[3]), round(value[4], 6) * 1e-3,
+                     round(value[5], 6) * 1e-3, round(value[6], 2), round(value[7], 1), round(value[8], 3),
+                     round(value[9], 4), round(value[10], 3))
 
 
 def _position(lengths, l_um):
@@ -461,10 +672,18 @@ def start_vector(targets):
     start = lambda name: targets[f"search.start.{name}"]
     return [start("w1_um"), start("w2_um"), _position(targets["gyrator.m1_lengths_um"], start("l1_um")),
             _position(targets["gyrator.m2_lengths_um"], start("l2_um")), start("i1_ma"), start("i2_ma"),
-            start("coupling_pf"), start("rsil_share")]
+            start("cc_pf"), start("rf_ohm"), start("rsil_share"), start("level_v"), start("ctat_share")]
 
 
-VARIABLES = 8
+def search_bounds(targets):
+    t = targets
+    return [tuple(t["gyrator.w1_um"]), tuple(t["gyrator.w2_um"]), (0.0, 1.0), (0.0, 1.0),
+            tuple(t["gyrator.i1_ma"]), tuple(t["gyrator.i2_ma"]), tuple(t["gyrator.cc_pf"]),
+            tuple(t["gyrator.rf_ohm"]), tuple(t["gyrator.rsil_share"]), tuple(t["rail.level_v"]),
+            tuple(t["rail.ctat_share"])]
+
+
+VARIABLES = 11
 
 
 def search_size(targets):
@@ -472,57 +691,200 @@ def search_size(targets):
     return int(targets["search.population"]) * VARIABLES * (int(targets["search.generations"]) + 1)
 
 
+FAILED = (bias.BiasError, nodal.NodalError, tank_model.FilterError, tables.TableError, reference.ReferenceError,
+          regulator.RegulatorError, SizerError)
+
+
+# Each kind of row counts at most this far outside its limit in the search's score
+FLOOR = -5.0
+
+
+def score(candidate, ctx):
+    """The search's score of a candidate: the worst margin where every row holds, and otherwise the sum
+    over the kinds of row of each kind's worst shortfall, so that the search still sees the rows it can
+    mend while one stays out of reach; -1000 where it cannot be evaluated."""
+    try:
+        rows = proxy_rows(candidate, ctx)
+    except FAILED:
+        return -1e3
+    margins = [row.margin for row in worst_by_name(rows).values()]
+    if all(margin >= 0 for margin in margins):
+        return min(margins)
+    return sum(max(FLOOR, min(0.0, margin)) if math.isfinite(margin) else FLOOR for margin in margins)
+
+
 def search(ctx, progress=print):
-    """Differential evolution over the candidate's variables; return (best candidate, its worst margin)."""
+    """Differential evolution over the candidate's variables; return the candidates that it evaluated
+    with their scores, best first, and of equal scores the first evaluated."""
     t = ctx.targets
-    bounds = [tuple(t["gyrator.w1_um"]), tuple(t["gyrator.w2_um"]), (0.0, 1.0), (0.0, 1.0),
-              tuple(t["gyrator.i1_ma"]), tuple(t["gyrator.i2_ma"]), tuple(t["gyrator.coupling_pf"]),
-              tuple(t["ladders.rsil_share"])]
     seen = {}
 
     def objective(vector):
         candidate = _candidate(vector, t)
         if candidate not in seen:
             ctx.evaluations += 1
-            try:
-                seen[candidate] = worst(proxy_rows(candidate, ctx)).margin
-            except (bias.BiasError, nodal.NodalError, tank_model.FilterError, tables.TableError):
-                seen[candidate] = -1e3
-            if not math.isfinite(seen[candidate]):
-                seen[candidate] = -1e3
+            seen[candidate] = score(candidate, ctx)
         return -seen[candidate]
 
-    population = int(t["search.population"])
-    result = differential_evolution(objective, bounds, seed=int(t["search.seed"]), popsize=population,
-                                    maxiter=int(t["search.generations"]), polish=False, tol=0, init="latinhypercube",
-                                    updating="immediate", x0=start_vector(t))
-    best = _candidate(result.x, t)
-    progress(f"size bpf: search done, {ctx.evaluations} candidates, best worst margin {seen[best]:+.3f}")
-    return best, seen[best]
+    differential_evolution(objective, search_bounds(t), seed=int(t["search.seed"]),
+                           popsize=int(t["search.population"]), maxiter=int(t["search.generations"]),
+                           polish=False, tol=0, init="latinhypercube", updating="immediate", x0=start_vector(t))
+    ranked = sorted(seen.items(), key=lambda item: -item[1])
+    progress(f"size bpf: search done, {ctx.evaluations} candidates, best score {ranked[0][1]:+.3f}")
+    return ranked
 
 
-# Construction of the bank, the ladders and the trim table
+def build_score(rows):
+    """The score of a built design, on the same terms as the search's score of its proxy rows."""
+    margins = [row.margin for row in worst_by_name(rows).values()]
+    if all(margin >= 0 for margin in margins):
+        return min(margins)
+    return sum(max(FLOOR, min(0.0, margin)) if math.isfinite(margin) else FLOOR for margin in margins)
+
+
+def finalists(ranked, ctx):
+    """The search's start and its best search.finalists candidates, without repeats.
+
+    The proxy ranks the candidates but misses the bank, the Rx branch and the regulator, so these are
+    built in full and the best built design is kept.
+    """
+    start = _candidate(start_vector(ctx.targets), ctx.targets)
+    chosen = [start]
+    for candidate, _ in ranked:
+        if len(chosen) > int(ctx.targets["search.finalists"]):
+            break
+        if candidate not in chosen:
+            chosen.append(candidate)
+    return chosen
+
+
+# The Q DAC
+
+@dataclass(frozen=True)
+class Dac:
+    """A binary current DAC in the reference of M1's load mirror; code 0 gives the least current."""
+    low: float  # factor of the bias's current at code 0
+    lsb: float
+    bits: int
+
+    def codes(self):
+        return 2 ** self.bits
+
+    def factor(self, code):
+        if not 0 <= code < self.codes():
+            raise SizerError(f"Q code {code} is outside the DAC's {self.codes()} codes")
+        return self.low + code * self.lsb
+
+    def nearest(self, factor):
+        return min(self.codes() - 1, max(0, round((factor - self.low) / self.lsb)))
+
+
+LEAST_FACTOR = 0.2
+
+
+def dac_for(needed, targets):
+    """The fewest bits at the LSB that reach every needed factor with a margin at both ends. The spare
+    reach goes below, on the damped side, where it costs no current."""
+    if not needed or not all(math.isfinite(f) for f in needed):
+        raise SizerError("the trim needs a DAC factor that the model could not find")
+    lsb, margin = targets["dac.lsb"], targets["dac.margin_lsb"] * targets["dac.lsb"]
+    high, low = max(needed) + margin, min(needed) - margin
+    bits = max(1, math.ceil(math.log2((high - low) / lsb + 1)))
+    bottom = high - (2 ** bits - 1) * lsb
+    if bottom < LEAST_FACTOR:
+        raise SizerError(f"a DAC reaching {low:.3f} to {high:.3f} at an LSB of {lsb:g} starts below "
+                         f"{LEAST_FACTOR:g} of the bias's current")
+    return Dac(round(bottom, 6), lsb, bits)
+
+
+# A fall of g smaller than this between two Q codes counts as flat
+LEAST_FALL = 1e-9
+
+
+def monotone_row(gs, where, targets):
+    """g must fall as the Q code rises, so that the trim can walk the codes toward its aim."""
+    fall, code = check.least_fall(gs)
+    return Row("monotone", f"{where} Q code {code}", fall, LEAST_FALL, "min", targets["window.q_step"])
+
+
+def check_aims(table):
+    """A trim table holds one aim for each Ca code, the same at every process."""
+    aims = {}
+    for process, entries in table.items():
+        for entry in entries:
+            aim = aims.setdefault(entry["ca"], entry["aim"])
+            if aim != entry["aim"]:
+                raise SizerError(f"Ca code {entry['ca']} has two aims, {aim:+.5f} and {entry['aim']:+.5f} "
+                                 f"at {process}")
+    return aims
+
+
+# Construction of the bank, the DAC, the Rx ladder and the trim table
 
 CODES = 8
+BANK_PASSES = 4
+FC_MARGIN = 1.03
+CAP_WCS = 1.1
+CAP_BCS = 0.9
+
+# The Rx ladder reaches a little beyond the values that the trim needs
+RANGE_MARGIN = (0.97, 1.03)
 
 
-def _tank(circuit, candidate, rf, rx, cin, bank):
-    plate, count, _ = candidate.coupling()
-    return tank_model.Tank(gyrator=circuit, coupling=plate, coupling_count=count, rf=rf, rx=rx, cin=cin, bank=bank)
+@dataclass
+class Design:
+    candidate: Candidate
+    circuit: nodal.Gyrator
+    tank: tank_model.Tank
+    dac: Dac
+    trim: dict  # process: list of {"ca", "q", "rx", "aim", "g27", ...}
+    rails: dict  # (process, temp, vdd): regulator.RailPoint
+    rows: list
+    bypass: dict  # plate and count of the capacitor on M1's load mirror gate
+
+
+class Builder:
+    """The pieces of one candidate's design at every condition: its rail, operating points and tank."""
+
+    def __init__(self, candidate, ctx):
+        self.candidate = candidate
+        self.ctx = ctx
+        self.targets = ctx.targets
+        self.circuit = gyrator(candidate, ctx.targets)
+        self.supply = Supply(ctx, candidate.level_v, candidate.ctat_share)
+        self.rf = rf_segments(candidate.rf_ohm, candidate.rsil_share, ctx.targets)
+        self.rails = {}
+        for process in PROCESSES:
+            for temp in self.targets["temperature.levels_c"]:
+                for vdd in self.targets["supply.levels_v"]:
+                    self.rails[(process, temp, vdd)] = self._rail(process, temp, vdd)
+
+    def _rail(self, process, temp, vdd):
+        start = replace(self.circuit, vddf=self.supply.level(process, temp))
+        op = self.ctx.operating_point(start, process, temp, vdd)
+        return self.supply.point(process, temp, vdd, *rail_load(op))
+
+    def op(self, process, temp, vdd, factor):
+        circuit = on_rail(self.circuit, self.rails[(process, temp, vdd)])
+        return self.ctx.operating_point(circuit, process, temp, vdd, factor)
+
+    def tank(self, bank, rx, cin):
+        plate, count, _ = self.candidate.coupling()
+        return tank_model.Tank(gyrator=self.circuit, rf=self.rf, coupling=plate, coupling_count=count, rx=rx,
+                               cin=cin, bank=bank)
+
+    def figures(self, tank, process, temp, vdd, factor, codes):
+        op = self.op(process, temp, vdd, factor)
+        return tank_model.figures(tank, op, self.ctx.corner(process, temp), codes, self.ctx.switches)
 
 
 def _tie(targets):
     return nodal.Bar(targets["ladders.tie.w_um"], targets["ladders.tie.l_um"])
 
 
-def _base(ohm, share, width, targets):
-    """A ladder of one fixed value without steps, a share of it rsil."""
-    segments = []
-    if share > 0:
-        segments.append(bar("rsil", ohm * share))
-    if share < 1:
-        segments.append(bar("rppd", ohm * (1 - share), width))
-    return tank_model.Ladder(base=tuple(segments), across=None, steps=(), switches=(), tie=_tie(targets))
+def _fixed(ohm, width, targets):
+    """A ladder of one fixed rppd value without steps."""
+    return tank_model.Ladder(base=(bar("rppd", ohm, width),), across=None, steps=(), switches=(), tie=_tie(targets))
 
 
 def _switch_for(branch_ohm, ctx):
@@ -546,22 +908,19 @@ STEP_W_UM = design.LIMITS["rppd"]["w_um"][0]
 LEAST_BASE_OHM = 30.0
 
 
-def shunted(low, high, bits, share, width, ctx):
+def shunted(low, high, bits, width, ctx):
     """A ladder from about low ohm (every step on) to high ohm (every step off) at tt and 27 C.
 
-    The steps are binary conductances across one segment of twice the span,
-    so that each step of the code moves the ladder by a fraction of an ohm to
-    a few ohm with bars of hundreds of ohm and more. A share of the mean value
-    goes into an rsil bar in the base.
+    The steps are binary conductances across one segment of about twice the
+    span, so that each step of the code moves the ladder by a few ohm with
+    bars of hundreds of ohm and more.
     """
     t = ctx.targets
     span = high - low
     if span <= 0 or low <= 0:
         raise SizerError(f"a ladder from {low:.0f} to {high:.0f} ohm cannot be built")
-    rsil = share * (low + high) / 2
-    across = min(2 * span, max(1.2 * span, high - rsil))
-    rsil = max(0.0, min(rsil, high - across))
-    rppd = high - across - rsil
+    across = min(2 * span, max(1.2 * span, high))
+    rppd = high - across
     if rppd < LEAST_BASE_OHM:
         across, rppd = across + rppd, 0.0
     if across < 1.1 * span:
@@ -569,24 +928,50 @@ def shunted(low, high, bits, share, width, ctx):
 
     # Binary conductances that take the shunted segment down by the span
     total = span / (across * (across - span))
-    base = ([bar("rsil", rsil)] if rsil > 0 else []) + ([bar("rppd", rppd, width)] if rppd > 0 else [])
     steps, devices = [], []
     for k in range(bits):
         branch = (2 ** bits - 1) / (total * 2 ** k)
         device, on = _switch_for(branch, ctx)
         steps.append(bar("rppd", branch - on, STEP_W_UM))
         devices.append(device)
-    return tank_model.Ladder(base=tuple(base), across=bar("rppd", across, width), steps=tuple(steps),
+    base = (bar("rppd", rppd, width),) if rppd > 0 else ()
+    return tank_model.Ladder(base=base, across=bar("rppd", across, width), steps=tuple(steps),
                              switches=tuple(devices), tie=_tie(t))
 
 
-def _bank(fixed_farad, unit_farads, targets):
-    switch = nodal.Mos(targets["bank.switch.w_um"], targets["bank.switch.l_um"], int(targets["bank.switch.fingers"]))
+def bank_switch(farad, ctx):
+    """The fewest even fingers whose on-resistance at tt, 27 C and 1.2 V keeps a unit's Q at its target."""
+    t = ctx.targets
+    finger = switches.FINGER_UM
+    most = 2 * round(BANK_SWITCH_MOST_UM / (2 * finger))
+    for fingers in range(2, most + 1, 2):
+        on = ctx.switches.on("tt_27c", t["supply.trim_v"], fingers * finger, fingers).r_on
+        if on * 2 * math.pi * t["bank.cap_q_hz"] * farad * t["bank.cap_q"] <= 1:
+            return nodal.Mos(fingers * finger, t["bank.switch_l_um"], fingers)
+    raise SizerError(f"no switch of up to {most * finger:g} um keeps a {farad * 1e15:.0f} fF unit at Q "
+                     f"{t['bank.cap_q']:g}")
+
+
+BANK_SWITCH_MOST_UM = 4096.0
+
+
+def _bank(fixed_farad, unit_farads, ctx):
+    t = ctx.targets
     fixed, fixed_count = _plates(max(fixed_farad, 20e-15))
     plates = [_plates(farad) for farad in unit_farads]
     return tank_model.Bank(fixed=fixed, fixed_count=fixed_count, units=tuple(p for p, _ in plates),
-                           counts=tuple(c for _, c in plates), switches=tuple(switch for _ in plates),
-                           hold=nodal.Bar(targets["bank.hold.w_um"], targets["bank.hold.l_um"]))
+                           counts=tuple(c for _, c in plates),
+                           switches=tuple(bank_switch(farad, ctx) for farad in unit_farads),
+                           hold=nodal.Bar(t["bank.hold.w_um"], t["bank.hold.l_um"]))
+
+
+def _kept(farad, ctx):
+    """The share of a unit that stays on the tank with its switch off, in series with the switch's own
+    capacitance to vss."""
+    mos = bank_switch(farad, ctx)
+    state = ctx.switches.off("tt_27c", mos.w_um, mos.fingers)
+    off = state.c_gate + state.c_bulk
+    return off / (farad + off)
 
 
 def bank_weights(ratio):
@@ -610,35 +995,6 @@ def bank_weights(ratio):
     return best[1], best[0]
 
 
-@dataclass
-class Design:
-    candidate: Candidate
-    circuit: nodal.Gyrator
-    tank: tank_model.Tank
-    trim: dict  # process: list of {"ca", "rf", "rx", "g27", "target"}
-    rows: list
-
-
-def _figures(ctx, tank, op, process, temp_c, codes):
-    corner = ctx.corner(process, temp_c)
-    return tank_model.figures(tank, op, corner, codes, ctx.switches)
-
-
-def _offsets(ctx, candidate, circuit, process, ohms, coupling):
-    """g at every temperature and supply less g at 27 C and 1.2 V, from the inductor alone with Rf trimmed at
-    each end of the band."""
-    t = ctx.targets
-    offsets = []
-    gs = {}
-    for corner, vdd, _, op in conditions(ctx, circuit, process):
-        for frequency, ohm in zip(PROXY_HZ, ohms):
-            gs[(corner.temp, vdd, frequency)] = loss(
-                with_rf(op, ohm, candidate.rsil_share, kit.PASSIVES[corner.res], coupling), frequency)
-    for (temp, vdd, frequency), g in gs.items():
-        offsets.append(g - gs[(t["temperature.trim_c"], t["supply.trim_v"], frequency)])
-    return offsets
-
-
 def falling_root(function, low, high, points=16, xtol=0.5):
     """The first point between low and high where function falls through zero, or None."""
     values = np.geomspace(low, high, points)
@@ -654,114 +1010,86 @@ def falling_root(function, low, high, points=16, xtol=0.5):
     return None
 
 
-def build(candidate, ctx, progress=print):
-    """The bank, the ladders and the trim table for a candidate, and every row evaluated."""
-    t = ctx.targets
-    circuit = gyrator(candidate, t)
-    coupling = candidate.coupling()[2]
-    centre = (t["window.g_low"] + t["window.g_high"]) / 2
-    trim_c, trim_v = t["temperature.trim_c"], t["supply.trim_v"]
-    ops = {p: ctx.operating_point(circuit, p, trim_c, trim_v) for p in PROCESSES}
-
-    # Aim of g at 27 C for each process, centring its predicted drift in the window
-    aim, first = {}, {}
-    for process in PROCESSES:
-        section = kit.PASSIVES[ctx.corner(process, trim_c).res]
-        ohms = [trim_ohm(ops[process], centre, candidate.rsil_share, section, f, coupling)[0] for f in PROXY_HZ]
-        offsets = _offsets(ctx, candidate, circuit, process, ohms, coupling)
-        aim[process] = centre - (max(offsets) + min(offsets)) / 2
-        first[process] = math.sqrt(ohms[0] * ohms[1])
-
-    # Bank from the tank with a plain Rf, then the Rf ladder around the bank
-    rx0 = _base(1000.0, 0.0, t["ladders.rx_w_um"], t)
-    cin = _plates(1.0e-12)[0]
-    plain = {p: _base(first[p], candidate.rsil_share, t["ladders.rf_w_um"], t) for p in PROCESSES}
-    bank = _size_bank(ctx, circuit, candidate, plain, rx0, cin, ops, progress)
-    rf = _rf_ladder(ctx, circuit, candidate, bank, rx0, cin, ops, aim, first, progress)
-
-    # Rx ladder for the x that balances Q and gain over the predicted g
-    rx = _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops)
-    tank = _tank(circuit, candidate, rf, rx, cin, bank)
-
-    trim = {p: _trim(ctx, tank, ops[p], p, aim[p]) for p in PROCESSES}
-    rows = evaluate(ctx, candidate, circuit, tank, trim, progress)
-    return Design(candidate, circuit, tank, trim, rows)
-
-
-def _size_bank(ctx, circuit, candidate, ladders, rx, cin, ops, progress):
-    """The bank from the tank's own capacitance at the binding corners, ss for 2.3 GHz and ff for 1.9 GHz."""
-    t = ctx.targets
-    empty = _bank(20e-15, [20e-15] * int(t["bank.units"]), t)
+def _size_bank(builder, rx, cin, factors, progress):
+    """The bank from the tank's own capacitance at the binding corners, ss with the trim of the top code for
+    2.3 GHz and ff with the trim of the bottom code for 1.9 GHz."""
+    ctx, t = builder.ctx, builder.targets
+    empty = _bank(20e-15, [20e-15] * int(t["bank.units"]), ctx)
+    tank = builder.tank(empty, rx, cin)
     own = {}
-    for process in ("ss", "ff"):
-        tank = _tank(circuit, candidate, ladders[process], rx, cin, empty)
-        figures = _figures(ctx, tank, ops[process], process, t["temperature.trim_c"], tank_model.Codes(0, 0, 0))
+    for process, code in (("ss", 0), ("ff", CODES - 1)):
+        figures = builder.figures(tank, process, t["temperature.trim_c"], t["supply.trim_v"],
+                                  factors[(process, code)], tank_model.Codes(0, 0))
         own[process] = (figures.c_farad, 1 / ((2 * math.pi * figures.fc_hz) ** 2 * figures.c_farad))
     high = 1 / ((2 * math.pi * ctx.limits.fc_highest_min_ghz * 1e9 * FC_MARGIN) ** 2 * own["ss"][1])
     low = 1 / ((2 * math.pi * ctx.limits.fc_lowest_max_ghz * 1e9 / FC_MARGIN) ** 2 * own["ff"][1])
     fixed = max(20e-15, (high - own["ss"][0]) / CAP_WCS)
     span = max(60e-15, (low - own["ff"][0]) / CAP_BCS - fixed)
     weights, step = bank_weights((fixed + span + own["ff"][0]) / (fixed + own["ff"][0]))
+
+    # An off unit keeps a share of itself on the tank, so each unit grows to give its step, and the
+    # fixed part gives way to what the off units keep. Two passes settle the shares.
+    units = [span * w for w in weights]
+    for _ in range(2):
+        kept = [_kept(farad, ctx) for farad in units]
+        units = [span * w / (1 - k) for w, k in zip(weights, kept)]
+    fixed = max(20e-15, fixed - sum(k * farad for k, farad in zip(kept, units)))
     progress(f"size bpf: bank fixed {fixed * 1e15:.0f} fF, units "
-             f"{', '.join(f'{span * w * 1e15:.0f}' for w in weights)} fF, largest step {100 * (step - 1):.1f}%")
-    return _bank(fixed, [span * w for w in weights], t)
+             f"{', '.join(f'{farad * 1e15:.0f}' for farad in units)} fF, largest step {100 * (step - 1):.1f}%")
+    return _bank(fixed, units, ctx)
 
 
-def _rf_ladder(ctx, circuit, candidate, bank, rx, cin, ops, aim, first, progress):
-    """The Rf ladder that spans the Rf of every process and Ca code, and its middle code."""
-    t = ctx.targets
+def _continuous_trim(builder, tank, progress):
+    """The aim of each Ca code, one for every process, and the DAC factor that reaches it at each process."""
+    t = builder.targets
+    centre = (t["window.g_low"] + t["window.g_high"]) / 2
+    trim_c, trim_v = t["temperature.trim_c"], t["supply.trim_v"]
+    bounds = t["dac.factor"]
 
-    def g_less_aim(process, ca):
+    def g_at(process, temp, vdd, ca, factor):
+        return builder.figures(tank, process, temp, vdd, factor, tank_model.Codes(ca, 0)).g
+
+    aims, factors, misses = {}, {}, {}
+    for ca in range(CODES):
+        spread = []
+        for process in PROCESSES:
+            factor, here = falling_factor(lambda f: g_at(process, trim_c, trim_v, ca, f), centre, *bounds)
+            if not math.isfinite(factor):
+                raise SizerError(f"the tank has no readable g from a DAC factor of {bounds[0]:g} to {bounds[1]:g} "
+                                 f"at {process} ca {ca}")
+            spread += [g_at(process, temp, vdd, ca, factor) - here
+                       for temp in t["temperature.levels_c"] for vdd in t["supply.levels_v"]]
+        aims[ca] = round(centre - (max(spread) + min(spread)) / 2, 5)
+        for process in PROCESSES:
+            factor, reached = falling_factor(lambda f: g_at(process, trim_c, trim_v, ca, f), aims[ca], *bounds)
+            factors[(process, ca)] = factor
+            misses[(process, ca)] = Row("trim", f"{process} 27 C ca {ca}, factor {factor:.3f}", reached, aims[ca],
+                                        "max", t["window.q_step"])
+    return aims, factors, misses
+
+
+def _rx_ladder(builder, tank, factors):
+    t, ctx = builder.targets, builder.ctx
+    x_aim = best_x(t["window.g_high"], ctx.limits.q_min, ctx.limits.gain_min_db)
+    width = t["ladders.rx_w_um"]
+
+    def x_less_aim(process, ca):
         def error(ohm):
-            tank = _tank(circuit, candidate, _base(ohm, candidate.rsil_share, t["ladders.rf_w_um"], t), rx, cin,
-                         bank)
-            return _figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
-                            tank_model.Codes(ca, 0, 0)).g - aim[process]
+            trial = replace(tank, rx=_fixed(ohm, width, t))
+            return builder.figures(trial, process, t["temperature.trim_c"], t["supply.trim_v"],
+                                   factors[(process, ca)], tank_model.Codes(ca, 0)).x - x_aim
         return error
 
     needed = []
     for process in PROCESSES:
         for ca in range(CODES):
-            ohm = falling_root(g_less_aim(process, ca), first[process] * 0.4, first[process] * 2.5)
+            ohm = falling_root(x_less_aim(process, ca), 50.0, 20000.0, xtol=1.0)
             if ohm is not None:
                 needed.append(ohm)
     if not needed:
-        needed = list(first.values())
-        progress("size bpf: no Rf brings g to its aim at any process and Ca code; the ladder spans the search's trim")
-    bits = int(t["ladders.rf_bits"])
-    low, high = RANGE_MARGIN[0] * min(needed), RANGE_MARGIN[1] * max(needed)
-
-    # The switches' capacitance moves g at a given resistance, so the ends are widened until the
-    # first code lies above the aim and the last below it at every process and Ca code
-    for _ in range(WIDENING_PASSES):
-        ladder = shunted(low, high, bits, candidate.rsil_share, t["ladders.rf_w_um"], ctx)
-        tank = _tank(circuit, candidate, ladder, rx, cin, bank)
-        ends = []
-        for process in PROCESSES:
-            for ca in range(CODES):
-                ends.append([_figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
-                                      tank_model.Codes(ca, code, 0)).g - aim[process]
-                             for code in (0, 2 ** bits - 1)])
-        short_low = min(first for first, _ in ends) < 0
-        short_high = max(last for _, last in ends) > 0
-        if not (short_low or short_high):
-            break
-        low, high = low / (WIDENING if short_low else 1.0), high * (WIDENING if short_high else 1.0)
-    progress(f"size bpf: Rf needed {min(needed):.0f} to {max(needed):.0f} ohm at {len(needed)} of "
-             f"{len(PROCESSES) * CODES} codes, ladder {low:.0f} to {high:.0f} ohm")
-    return ladder
-
-
-WIDENING_PASSES = 4
-WIDENING = 1.15
-
-
-FC_MARGIN = 1.03
-CAP_WCS = 1.1
-CAP_BCS = 0.9
-
-# Each ladder reaches a little beyond the values that the trim needs
-RANGE_MARGIN = (0.97, 1.03)
+        raise SizerError("no Rx gives the aimed x at any process and Ca code")
+    return shunted(RANGE_MARGIN[0] * min(needed), RANGE_MARGIN[1] * max(needed), int(t["ladders.rx_bits"]), width,
+                   ctx)
 
 
 # The x that balances Q and gain at the top of the g window
@@ -774,116 +1102,162 @@ def best_x(g_high, q_min, gain_min_db):
     return float(xs[int(np.argmax(margin))])
 
 
-def _rx_ladder(ctx, circuit, candidate, rf, cin, bank, ops):
-    t = ctx.targets
+def _trim(builder, tank, dac, process, aims, factors):
+    """The trim table of one process at 27 C and 1.2 V: for each Ca code the Q code nearest its aim, then Rx."""
+    t, ctx = builder.targets, builder.ctx
+    trim_c, trim_v = t["temperature.trim_c"], t["supply.trim_v"]
     x_aim = best_x(t["window.g_high"], ctx.limits.q_min, ctx.limits.gain_min_db)
-    width = t["ladders.rx_w_um"]
-
-    def x_less_aim(process, ca):
-        def error(ohm):
-            tank = _tank(circuit, candidate, rf, _base(ohm, 0.0, width, t), cin, bank)
-            return _figures(ctx, tank, ops[process], process, t["temperature.trim_c"],
-                            tank_model.Codes(ca, 0, 0)).x - x_aim
-        return error
-
-    needed = []
-    for process in PROCESSES:
-        for ca in range(CODES):
-            ohm = falling_root(x_less_aim(process, ca), 50.0, 20000.0, xtol=1.0)
-            if ohm is not None:
-                needed.append(ohm)
-    if not needed:
-        raise SizerError("no Rx gives the aimed x at any process and Ca code")
-    return shunted(RANGE_MARGIN[0] * min(needed), RANGE_MARGIN[1] * max(needed), int(t["ladders.rx_bits"]), 0.0,
-                   width, ctx)
-
-
-def _trim(ctx, tank, op, process, aim):
-    """The trim table of one process at 27 C and 1.2 V: for each Ca code the Rf code nearest the aim, then Rx."""
-    t = ctx.targets
-    x_aim = best_x(t["window.g_high"], ctx.limits.q_min, ctx.limits.gain_min_db)
-    table = []
+    table, monotone = [], []
     for ca in range(CODES):
-        gs = []
-        for code in range(2 ** tank.rf.bits()):
-            try:
-                gs.append(_figures(ctx, tank, op, process, t["temperature.trim_c"], tank_model.Codes(ca, code, 0)).g)
-            except tank_model.FilterError:
-                gs.append(math.nan)
-        rf = int(np.nanargmin([abs(g - aim) for g in gs]))
-        neighbours = [abs(gs[k] - gs[rf]) for k in (rf - 1, rf + 1) if 0 <= k < len(gs) and math.isfinite(gs[k])]
-        xs = [_figures(ctx, tank, op, process, t["temperature.trim_c"], tank_model.Codes(ca, rf, code)).x
+        gs = [builder.figures(tank, process, trim_c, trim_v, dac.factor(code), tank_model.Codes(ca, 0)).g
+              for code in range(dac.codes())]
+        q = check.nearest(gs, aims[ca])
+        monotone.append(monotone_row(gs, f"{process} ca {ca}", t))
+        gs = dict(enumerate(gs))
+        steps = [abs(gs[code] - gs[q]) for code in (q - 1, q + 1) if code in gs]
+        xs = [builder.figures(tank, process, trim_c, trim_v, dac.factor(q), tank_model.Codes(ca, code)).x
               for code in range(2 ** tank.rx.bits())]
         rx = int(np.argmin([abs(x - x_aim) for x in xs]))
-        steps = [abs(xs[k] - xs[rx]) / xs[rx] for k in (rx - 1, rx + 1) if 0 <= k < len(xs)]
-        table.append({"ca": ca, "rf": rf, "rx": rx, "g27": gs[rf], "aim": aim,
-                      "rf_step_g": max(neighbours) if neighbours else math.inf,
-                      "rx_step": max(steps) if steps else math.inf,
-                      "power_up_g": gs[0], "power_up_x": xs[0], "x27": xs[rx]})
-    return table
+        rx_steps = [abs(xs[k] - xs[rx]) / xs[rx] for k in (rx - 1, rx + 1) if 0 <= k < len(xs)]
+        power_up = builder.figures(tank, process, trim_c, trim_v, dac.factor(0), tank_model.Codes(ca, 0))
+        table.append({"ca": ca, "q": q, "rx": rx, "aim": aims[ca], "g27": gs[q], "factor": factors[(process, ca)],
+                      "q_step_g": max(steps) if steps else math.inf,
+                      "rx_step": max(rx_steps) if rx_steps else math.inf,
+                      "power_up_g": power_up.g, "power_up_x": xs[0], "x27": xs[rx]})
+    return table, monotone
 
 
-def evaluate(ctx, candidate, circuit, tank, trim, progress=print):
+def build(candidate, ctx, progress=print):
+    """The bank, the DAC, the Rx ladder and the trim table for a candidate, and every row evaluated."""
+    t = ctx.targets
+    builder = Builder(candidate, ctx)
+    rx0 = _fixed(1000.0, t["ladders.rx_w_um"], t)
+    cin = _plates(1.0e-12)[0]
+
+    # Bank along the trim table, until the two agree
+    factors = {(p, ca): 1.0 for p in PROCESSES for ca in range(CODES)}
+    bank = None
+    for _ in range(BANK_PASSES):
+        sized = _size_bank(builder, rx0, cin, factors, progress)
+        if sized == bank:
+            break
+        bank = sized
+        aims, factors, misses = _continuous_trim(builder, builder.tank(bank, rx0, cin), progress)
+    else:
+        progress(f"size bpf: the bank and the trim still differ after {BANK_PASSES} passes")
+
+    dac = dac_for(list(factors.values()), t)
+    progress(f"size bpf: Q DAC of {dac.bits} bits from {dac.low:.3f} in steps of {dac.lsb:g}; factors "
+             f"{min(factors.values()):.3f} to {max(factors.values()):.3f}")
+    rx = _rx_ladder(builder, builder.tank(bank, rx0, cin), factors)
+    tank = builder.tank(bank, rx, cin)
+    trimmed = {p: _trim(builder, tank, dac, p, aims, factors) for p in PROCESSES}
+    trim = {p: found[0] for p, found in trimmed.items()}
+    check_aims(trim)
+    monotone = [row for found in trimmed.values() for row in found[1]]
+    rows = list(misses.values()) + monotone + evaluate(builder, tank, dac, trim, factors, progress)
+    plate, count = _plates(t["gyrator.bypass_pf"] * 1e-12)
+    return Design(candidate, builder.circuit, tank, dac, trim, builder.rails, rows, {"plate": plate, "count": count})
+
+
+LOW_FREQUENCIES = ("psrr_1m", "psrr_200m")
+
+
+def evaluate(builder, tank, dac, trim, factors, progress=print):
     """Every row at every process, temperature, supply and Ca code with the trim held."""
-    t, limits = ctx.targets, ctx.limits
+    ctx, t, limits = builder.ctx, builder.targets, builder.ctx.limits
     rows = []
     gs = {}
     for process in PROCESSES:
-        for corner, vdd, where, op in conditions(ctx, circuit, process):
-            rows += headroom_rows(op, where, t)
-            if corner.name == "ff_85c" and vdd == t["supply.trim_v"]:
-                rows.append(idd_row(idd_ma(op, circuit, t), where, limits))
-            bands = []
-            for entry in trim[process]:
-                codes = tank_model.Codes(entry["ca"], entry["rf"], entry["rx"])
-                here = f"{where} ca {entry['ca']}"
-                try:
-                    figures = tank_model.figures(tank, op, corner, codes, ctx.switches)
-                except tank_model.FilterError as err:
-                    rows.append(Row("fc", here, -math.inf, 0.0, "min", 1.0))
-                    progress(f"size bpf: {here}: {err}")
+        needed = [factors[(process, ca)] for ca in range(CODES)]
+        rows.append(reach_row(min(needed), dac, process, "low"))
+        rows.append(reach_row(max(needed), dac, process, "high"))
+        for temp in t["temperature.levels_c"]:
+            corner = ctx.corner(process, temp)
+            load = rail_load(builder.op(process, temp, t["supply.trim_v"], 1.0))
+            line = builder.supply.line_mv(process, temp, *load)
+            rows.append(line_row(line, corner.name, t))
+            for vdd in t["supply.levels_v"]:
+                where = f"{corner.name} {vdd:g} V"
+                point = builder.rails[(process, temp, vdd)]
+                rows += rail_rows(point, where, t)
+                bands = []
+                for entry in trim[process]:
+                    op = builder.op(process, temp, vdd, dac.factor(entry["q"]))
+                    rows += headroom_rows(op, f"{where} ca {entry['ca']}", t)
+                    codes = tank_model.Codes(entry["ca"], entry["rx"])
+                    here = f"{where} ca {entry['ca']}"
+                    try:
+                        figures = tank_model.figures(tank, op, corner, codes, ctx.switches)
+                    except tank_model.FilterError as err:
+                        rows.append(Row("fc", here, -math.inf, 0.0, "min", 1.0))
+                        progress(f"size bpf: {here}: {err}")
+                        continue
+                    gs.setdefault((process, entry["ca"]), []).append(figures.g)
+                    rows += window_rows(figures.g, here, t)
+                    rows += loaded_rows(figures, here, limits)
+                    bands.append((figures.fc_hz, figures.q_loaded))
+                    if vdd == t["supply.trim_v"]:
+                        rows += _supply_rows(tank, op, corner, codes, point, figures.fc_hz, here, ctx)
+                if vdd != t["supply.trim_v"]:
                     continue
-                gs.setdefault((process, entry["ca"]), []).append(figures.g)
-                rows += window_rows(figures.g, here, t)
-                rows += loaded_rows(figures, here, limits)
-                bands.append((figures.fc_hz, figures.q_loaded))
-                if vdd == t["supply.trim_v"]:
-                    net = tank_model.network(tank, op, corner, codes, ctx.switches, driven=True)
-                    transfer = nodal.solve(net, 2 * math.pi * figures.fc_hz, supply=1.0)["out"]
-                    rows.append(psrr_row(complex(transfer), here, limits))
-            if process == "ff" and bands:
-                rows.append(coverage_row("inband_1g9", limits.fc_lowest_max_ghz * 1e9, bands, where))
-                rows.append(Row("fc_lowest", where, min(fc for fc, _ in bands) / 1e9,
-                                limits.fc_lowest_max_ghz, "max", 0.1))
-            if process == "ss" and bands:
-                rows.append(coverage_row("inband_2g3", limits.fc_highest_min_ghz * 1e9, bands, where))
-                rows.append(Row("fc_highest", where, max(fc for fc, _ in bands) / 1e9,
-                                limits.fc_highest_min_ghz, "min", 0.1))
+                if process == "ff" and bands:
+                    rows.append(coverage_row("inband_1g9", limits.fc_lowest_max_ghz * 1e9, bands, where))
+                    rows.append(Row("fc_lowest", where, min(fc for fc, _ in bands) / 1e9,
+                                    limits.fc_lowest_max_ghz, "max", 0.1))
+                if process == "ss" and bands:
+                    rows.append(coverage_row("inband_2g3", limits.fc_highest_min_ghz * 1e9, bands, where))
+                    rows.append(Row("fc_highest", where, max(fc for fc, _ in bands) / 1e9,
+                                    limits.fc_highest_min_ghz, "min", 0.1))
 
-    # The window's split, per process and Ca code
+    # The window's split and the power-up state, per process and Ca code
     for process in PROCESSES:
         for entry in trim[process]:
             values = gs.get((process, entry["ca"]), [])
             drift = max(values) - min(values) if values else math.inf
-            rows += split_rows(drift, entry["rf_step_g"], entry["rx_step"], f"{process} ca {entry['ca']}", t)
+            rows += split_rows(drift, entry["q_step_g"], entry["rx_step"], f"{process} ca {entry['ca']}", t)
             rows.append(Row("power_up_g", f"{process} ca {entry['ca']}", entry["power_up_g"] - entry["g27"], 0.0,
                             "min", t["window.drift"]))
             rows.append(Row("power_up_x", f"{process} ca {entry['ca']}", entry["power_up_x"] - entry["x27"], 0.0,
                             "min", 0.01))
 
-    # Rail's RC and the typical current
-    rc = t["rail.r_ohm"] * t["rail.decap_pf"] * 1e-3
-    rows.append(Row("rail_rc", "vddf", rc, t["rail.rc_ns"], "min", t["rail.rc_ns"]))
-    typical = ctx.operating_point(circuit, "tt", t["temperature.trim_c"], t["supply.trim_v"])
-    rows.append(Row("idd_typical", "tt_27c 1.2 V", idd_ma(typical, circuit, t), t["budget.typical_ma"], "max",
-                    t["budget.typical_ma"]))
+    # Current at the DAC's top code
+    top = dac.factor(dac.codes() - 1)
+    for process, temp in (("ff", 85), ("tt", 27)):
+        op = builder.op(process, temp, t["supply.trim_v"], top)
+        idd = idd_ma(op, builder.circuit, t, builder.supply)
+        where = f"{process}_{temp}c {t['supply.trim_v']:g} V, Q code {dac.codes() - 1}"
+        if process == "ff":
+            rows.append(idd_row(idd, where, limits))
+        else:
+            rows.append(Row("idd_largest", where, idd, t["budget.largest_ma"], "max", t["budget.largest_ma"]))
+    rows.append(quiescent_row(builder.supply.quiescent_a() * 1e3, t))
 
     # Servo damping at ss_0c
     corner = ctx.corner("ss", 0)
+    circuit = builder.circuit
     rb = passives.resistor("rhigh", circuit.rb.w_um, circuit.rb.l_um, kit.PASSIVES[corner.res], corner.temp).r
-    plate, count, _ = candidate.coupling()
-    cc = count * passives.cmim(plate.w_um, plate.l_um, kit.PASSIVES[corner.cap], corner.temp) / 2
+    plate, count, _ = builder.candidate.coupling()
+    cc = count * passives.cmim(plate.w_um, plate.l_um, kit.PASSIVES[corner.cap], corner.temp)
     rows.append(servo_row(rb * cc, max(t["servo.path_gain"]), t["servo.settle_hz"], corner.name))
+    return rows
+
+
+def _supply_rows(tank, op, corner, codes, point, fc_hz, where, ctx):
+    """Rejection from vdd to out at fc through the rail's impedance at RF, and at the low frequencies through
+    the regulator's loop and the gyrator's transfer from vddf."""
+    t, limits = ctx.targets, ctx.limits
+    net = tank_model.network(tank, op, corner, codes, ctx.switches, driven=True)
+    rows = [psrr_row(complex(nodal.solve(net, 2 * math.pi * fc_hz, supply=1.0)["out"]), where, limits)]
+
+    # vddf driven directly, through a vanishing rail resistor
+    direct = replace(op, gyrator=replace(op.gyrator, rail=nodal.Rail(1e-6, op.gyrator.rail.c_farad,
+                                                                        op.gyrator.rail.damping_ohm)))
+    net = tank_model.network(tank, direct, corner, codes, ctx.switches, driven=True)
+    for name, frequency in zip(LOW_FREQUENCIES, t["rail.low_hz"]):
+        gain = complex(nodal.solve(net, 2 * math.pi * frequency, supply=1.0)["out"])
+        rows.append(psrr_row(gain * regulator.rejection(point, frequency), f"{where} {frequency / 1e6:g} MHz",
+                             limits, name="psrr_lf"))
     return rows
 
 
@@ -897,30 +1271,40 @@ def _size(entry):
 def design_document(design, ctx, unmet):
     t = ctx.targets
     tank = design.tank
+    candidate = design.candidate
     worst_rows = worst_by_name(design.rows)
     ladder = lambda lad: {"base": [_size(s) for s in lad.base], "across": _size(lad.across),
                           "steps": [_size(s) for s in lad.steps],
                           "switches": [_size(m) for m in lad.switches], "tie": _size(lad.tie)}
+    supply = Supply(ctx, candidate.level_v, candidate.ctat_share)
     return {
         "generator": f"{GENERATOR} ({__version__}); a generated file, rebuilt by the sizer and never edited",
         "cell": "bpf",
         "kit_version": kit.version(),
         "gyrator": {"m1": _size(design.circuit.m1), "m2": _size(design.circuit.m2),
                     "load": _size(design.circuit.load), "sink": _size(design.circuit.sink),
-                    "rb": _size(design.circuit.rb), "n2_v": design.circuit.n2_v},
+                    "rb": _size(design.circuit.rb), "n2_v": design.circuit.n2_v,
+                    "bypass": {"plate": _size(design.bypass["plate"]), "count": design.bypass["count"]}},
         "currents_ma": {"i1": round(design.circuit.i1_a * 1e3, 4), "i2": round(design.circuit.i2_a * 1e3, 4),
                         "bias_and_servo": t["budget.bias_ma"]},
-        "rail": {"r_ohm": t["rail.r_ohm"], "decap_pf": t["rail.decap_pf"], "damping_ohm": t["rail.damping_ohm"]},
+        "rf": {"ohm": candidate.rf_ohm, "rsil_share": candidate.rsil_share,
+               "segments": [_size(s) for s in tank.rf]},
         "coupling": {"plate": _size(tank.coupling), "count": tank.coupling_count},
-        "rf_ladder": ladder(tank.rf),
+        "rail": {"level_v": candidate.level_v, "ctat_share": candidate.ctat_share,
+                 "reference": reference.document(supply.reference),
+                 "regulator": regulator.document(supply.regulator),
+                 "vddf_v": {f"{p}_{int(temp)}c {vdd:g} V": round(point.vddf, 5)
+                            for (p, temp, vdd), point in sorted(design.rails.items())}},
+        "q_dac": {"low": design.dac.low, "lsb": design.dac.lsb, "bits": design.dac.bits},
         "rx_ladder": ladder(tank.rx),
         "cin": _size(tank.cin),
         "bank": {"fixed": _size(tank.bank.fixed), "fixed_count": tank.bank.fixed_count,
                  "units": [_size(u) for u in tank.bank.units], "counts": list(tank.bank.counts),
                  "switches": [_size(m) for m in tank.bank.switches], "hold": _size(tank.bank.hold)},
-        "power_up": {"rf": 0, "rx": 0},
-        "trim": {process: [{"ca": e["ca"], "rf": e["rf"], "rx": e["rx"], "g27": round(e["g27"], 5),
-                            "aim": round(e["aim"], 5)} for e in entries]
+        "power_up": {"q": 0, "rx": 0},
+        "aims": {str(ca): aim for ca, aim in sorted(check_aims(design.trim).items())},
+        "trim": {process: [{"ca": e["ca"], "q": e["q"], "rx": e["rx"], "g27": round(e["g27"], 5),
+                            "factor": round(e["factor"], 4)} for e in entries]
                  for process, entries in design.trim.items()},
         "worst": {name: {"where": row.where, "value": round(row.value, 5), "limit": round(row.limit, 5),
                          "margin": round(row.margin, 4)} for name, row in sorted(worst_rows.items())},
@@ -947,8 +1331,19 @@ def size(root=".", into=None, best=False, check_jobs=None, progress=print):
     switch_model = switches.characterise(root, jobs=SWITCH_JOBS)
     runs = len(corners)
     ctx = Context(targets, limits, nmos, pmos, corners, switch_model)
-    candidate, margin = search(ctx, progress)
-    design = build(candidate, ctx, progress)
+    ranked = search(ctx, progress)
+    built, reasons = [], []
+    for number, candidate in enumerate(finalists(ranked, ctx)):
+        try:
+            found = build(candidate, ctx, progress)
+        except FAILED as err:
+            reasons.append(str(err))
+            continue
+        built.append((build_score(found.rows), -number, found))
+        progress(f"size bpf: finalist {number} scores {built[-1][0]:+.3f} built: {candidate}")
+    if not built:
+        raise SizerError(f"none of the search's finalists can be built: {reasons[0]}")
+    design = max(built, key=lambda item: item[:2])[2]
     rows = design.rows
     unmet = sorted({row.name for row in rows if not row.holds})
     binding = worst(rows)
@@ -963,10 +1358,9 @@ def size(root=".", into=None, best=False, check_jobs=None, progress=print):
 
     missed = []
     if check_jobs is not None:
-        aims = {process: entries[0]["aim"] for process, entries in design.trim.items()}
-        found, check_runs = check.run(ctx, design.tank, aims, root, jobs=check_jobs)
+        found, rising, check_runs = check.run(ctx, design, root, jobs=check_jobs)
         check.write(found, folder / check.CHECK_FILE.name)
-        missed = check.unmet(found, targets, limits)
+        missed = rising + check.unmet(found, targets, limits)
         runs += check_runs
     wall = time.monotonic() - start
     return folder, rows, missed, wall, (spice.cpu_seconds() - cpu) / 60, runs

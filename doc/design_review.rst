@@ -42,12 +42,11 @@ First review
      - The sizer's rows of g at 0, 27 and 85 C for every code
        (``tests/test_sizer.py``), its check in ngspice
        (``design/bpf.check.csv``), and spec ``q_loaded`` and ``gain``
-       through the ac bench, which is not built. A long M1 and an rsil share
-       of Rf bring the drift over temperature at 1.2 V from 0.055 to 0.125
-       down to 0.010 to 0.019 (``doc/studies/compensation.py``), but g moves
-       by 0.07 to 0.19 from 1.08 V to 1.32 V. The committed design holds the
-       window in 52 of 216 rows of its check, and the row stays open in
-       ``armgyrator:sizer``.
+       through the ac bench, which is not built. Rf is now fixed with an
+       rsil share, the Q is trimmed by M1's current and the rail is
+       regulated. The committed design holds the window in 208 of 216 rows
+       of its check, with a drift of at most 0.0103 in ngspice, and the row
+       stays open in ``armgyrator:sizer``.
    * - R3
      - 2.3 GHz lies inside a code's -3 dB band only while Q stays below
        about 15, because a binary bank's top steps are 9 to 11%.
@@ -240,12 +239,12 @@ not built yet.
        at most 0.012, one Rf step at most 0.004 and one Rx step at most 3%,
        and the rest is margin. The search aims g at 27 C where the
        predicted dg/dT centres it.
-     - The sizer's rows of the split (``tests/test_sizer.py`` holds each
-       just inside and just past its limit), run on the committed design by
-       ``make size`` and again in CI by ``make check-size``. The design
-       misses the split (drift 0.106, Rf step 0.037, Rx step 6.1%), and the
-       window over temperature and supply stands in the pending row
-       ``armgyrator:sizer``.
+     - The sizer's rows of the split, with the Q step in place of the Rf
+       step (``tests/test_sizer.py`` holds each just inside and just past
+       its limit), run on the committed design by ``make size`` and again in
+       CI by ``make check-size``. The design holds the drift (0.0107) and the
+       Q step (0.0018) and misses the Rx step (4.5%), which stands in the
+       pending row ``armgyrator:sizer``.
    * - R15
      - A magnitude response cannot tell a damped tank from an oscillating
        one. At x = 0.07, g = +0.03 and g = -0.17 give the same peak of
@@ -262,7 +261,7 @@ not built yet.
        will use is built: ``tests/test_measure.py`` shows in ngspice that
        the two tanks read the same peak and bandwidth from 50 ohm, while g
        from Re(Y) with ``in`` open gives +0.03 and -0.17.
-       The sizer's check picks its Rf codes on that signed g with ``in``
+       The sizer's check picks its Q codes on that signed g with ``in``
        at 1 Gohm (``armgyrator/check.py``, ``tests/test_check.py``).
    * - R16
      - Ladder switches at mid-rail lose their drive. An NMOS of 10 um by
@@ -278,11 +277,11 @@ not built yet.
        and supply, and the ladders use long rppd segments.
      - The switch model (``tests/test_switches.py``), which puts Ron at
        ss, 0 C and 1.08 V 18% above tt, 27 C and 1.2 V against a separate
-       ``.op`` within 0.1%. The sizer's check (``design/bpf.check.csv``)
-       simulates both ladders at ground potential with their switches at
-       every corner from 1.08 V to 1.32 V. The ladders as cells and the
-       crossings are not built. They stay open in the pending rows
-       ``armgyrator:sizer``, which holds g from 1.08 V to 1.32 V, and
+       ``.op`` within 0.1%. The Rf ladder has left the design. The sizer's
+       check (``design/bpf.check.csv``) simulates the Rx ladder at ground
+       potential with its switches at every corner from 1.08 V to 1.32 V.
+       The ladder as a cell and the crossings are not built. They stay open
+       in the pending rows ``armgyrator:sizer`` and
        ``armgyrator:crossings``.
    * - R17
      - With ``in`` left floating, ngspice finds a singular matrix at
@@ -309,7 +308,95 @@ not built yet.
        Rf by -17% to +14% across the resistor corners.
      - minor
      - rsil is the preferred section, with a spread of about 4.5%.
-     - The sizer puts the temperature section in rsil only
-       (``armgyrator/sizer.py``, ``shunted``), half of Rf in the committed
-       design. The sizer stays open in the pending row
+     - The sizer puts the temperature section of Rf in rsil only
+       (``armgyrator/sizer.py``, ``rf_segments``), 30% of Rf in the
+       committed design. The sizer stays open in the pending row
        ``armgyrator:sizer``.
+
+Review of the regulated rail and the Q trim by current
+------------------------------------------------------
+
+The first sizing showed that g followed ``vddf`` from 1.08 V to 1.32 V and
+that the Rf ladder's switches added 0.11 to 0.13 to g. The plan changed to a
+regulated ``vddf``, a Q trim by a current DAC on DC nodes with a fixed Rf,
+and two temperature knobs. A review of the changed plan with short ngspice
+decks on the kit's models found R20 to R24, and a reading of the changed
+plan at the same review found R25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - A reference of the constant-gm current alone moves ``vddf`` by +3.7
+       to +6.4 mV/K, which puts the pass device in dropout at 85 C and
+       1.08 V, against the few tenths of a mV/K that g needs.
+     - fatal
+     - The reference sums the constant-gm current and a CTAT current, and
+       the sizer chooses their ratio. Dropout is checked at ss, 0 C and at
+       ff, 85 C at 1.08 V.
+     - ``armgyrator/reference.py``, whose coefficient at CTAT shares of 0.2
+       and 0.6 agrees with a bench of the reference alone in ngspice at 0,
+       27 and 85 C within 2% (``tests/test_reference.py``). The sizer's
+       rows ``dropout`` and ``pass_gate`` at every process and temperature
+       at 1.08 V (``tests/test_sizer.py`` holds them 1 mV either side of
+       the limit). The CTAT current carries the process's VGS, about 7%
+       each way at the shares that g wants, so the sum bar is trimmed once at
+       27 C (``doc/sizer.rst``). The line and loops benches are not built.
+   * - R21
+     - A loop whose phase margin comes from a resistor in series with the
+       decap cannot also reject at fc (46 degrees with 17 to 19 dB at
+       2 GHz, or 38 to 40 dB with 14 to 18 degrees).
+     - serious
+     - The regulator is compensated at the pass gate and the decap is
+       low-loss. Phase margin and both rejections come from one model of
+       the same regulator.
+     - ``armgyrator/regulator.py``, held to a hand calculation of its line
+       regulation and of its impedance at 2.2 GHz, and its phase margin to
+       a two-pole loop within 2 degrees (``tests/test_regulator.py``). The
+       sizer's rows ``phase_margin``, ``psrr_lf`` at 1 MHz and 200 MHz and
+       ``psrr_fc`` come from that model. The loops, psrr and pz benches
+       are not built.
+   * - R22
+     - The largest Q code at +35% of 0.9 mA draws 3.3 mA at tt and 4.2 to
+       4.8 mA at ff, 85 C.
+     - serious
+     - The largest Q code draws at most 2.75 mA at tt, 27 C, and idd at
+       ff, 85 C is held with the largest Q code.
+     - The sizer's rows ``idd_largest`` and ``idd`` at the DAC's top code,
+       with the bias, the reference and the regulator counted
+       (``tests/test_sizer.py`` holds ``idd`` at 3.999 and 4.001 mA). The
+       op bench is not built.
+   * - R23
+     - One rail coefficient cannot centre both ends of the band, since g
+       moves with ``vddf`` by -0.30/V at 1.9 GHz and -0.80/V at 2.3 GHz.
+     - serious
+     - Both knobs are solved against every Ca code and process at once,
+       and a third knob that follows the Ca code is added where no pair
+       holds every code.
+     - The sizer's search over the rsil share and the CTAT share with
+       every process at three frequencies, and its check in ngspice over
+       every Ca code, temperature and supply (``design/bpf.check.csv``).
+       The third knob is not built. Its state is in ``doc/sizer.rst`` and
+       in the pending row ``armgyrator:sizer``.
+   * - R24
+     - 5 mV of line regulation costs up to 0.004 of g, twice its share.
+     - minor
+     - The row is 2.5 mV, which needs a loop gain near 100.
+     - The sizer's row ``line`` from 1.08 V to 1.32 V at every process and
+       temperature (``tests/test_sizer.py`` holds 2.49 and 2.51 mV). The
+       line bench is not built.
+   * - R25
+     - A trim aimed at a different g for each process needs the tester to
+       know the die's process, which it cannot at 27 C.
+     - serious
+     - The aim is one value for each Ca code at every process.
+     - The sizer solves one aim per Ca code over all processes and refuses
+       a trim table with two aims for one Ca code
+       (``tests/test_sizer.py``). The check in ngspice trims toward the
+       same aims. The ac bench is not built.

@@ -3,253 +3,326 @@ Sizer of the filter
 
 The sizer chooses the sizes of the filter block ``bpf`` so that every row of
 the specification holds at every corner, temperature and supply with the
-trim codes set once at 27 C and 1.2 V. It is not finished. This page
-describes the parts that are built, the question that decides the design,
-and what is still open.
+trim codes set once at 27 C and 1.2 V. The tank's M2 and M1's load run from
+a regulated rail ``vddf``, Rf is one fixed bar, and the Q of the tank is
+trimmed by a binary current DAC in the reference of M1's load mirror. This
+page describes the design that the sizer builds, its method and rows, the
+committed design and its check in ngspice, and what is still open.
+
+The design
+----------
+
+==========================  ====================================================
+part                        what the sizer draws
+==========================  ====================================================
+gyrator                     M1 and M2 of ``tables`` devices, M1's load and M2's
+                            sink at 5 uA/um and 0.5 um, Rf of one rppd bar with
+                            an rsil section in series, Cc in cmim plates, Rb of
+                            rhigh for the servo, and a 10 pF bypass from the
+                            load mirror's gate to ``vddf``
+Q DAC                       a binary current DAC in steps of 1% of I1; code 0
+                            gives the least I1, the most damped power-up state
+reference                   a beta multiplier (PTAT) and a VGS/R cell (CTAT)
+                            mirrored into one sum bar; the CTAT share sets the
+                            coefficient, and the sum bar is trimmed at 27 C in
+                            steps of 0.5% to the rail's level
+regulator                   a PMOS pass device of 1024 um by 0.13 um driven by a
+                            five-transistor OTA that senses ``vddf`` through a
+                            divider of 0.65, 50 pF from the pass gate to ``vdd``
+                            and a decap of 100 pF with 0.3 ohm
+Ca bank                     a fixed cmim and three units with NMOS switches
+                            sized for a unit Q of 60 at 2.1 GHz
+Rx ladder                   a shunted rppd ladder of five bits behind Cin, at
+                            ground potential with NMOS switches
+==========================  ====================================================
+
+The regulator senses ``vddf`` through a divider because its NMOS pair cannot
+sit at 0.93 V under a PMOS mirror on 1.08 V. The CTAT current carries the
+process's VGS, which puts the untrimmed reference about 7% high at ss and 7%
+low at ff at the shares that the temperature window wants, so the sum bar is
+trimmed once at 27 C like the Q code.
 
 Models
 ------
 
-==========================  ====================================================
-module                      gives
-==========================  ====================================================
-``armgyrator/bias.py``      the branch currents of the constant-gm bias at each
-                            corner and supply, holding gm1 R and gm2 R with R an
-                            rppd bar, from the device tables
-``armgyrator/switches.py``  on-resistance and capacitances of the NMOS ladder and
-                            bank switches per corner and supply, from one
-                            ngspice deck per corner
-``armgyrator/filter.py``    the whole tank as a nodal network: the gyrator, the
-                            Rf ladder between its coupling capacitors, the Ca
-                            bank, the Rx ladder behind Cin, the 50 fF load, and
-                            the tank's fc, C, g with ``in`` open and x with
-                            ``in`` driven from 50 ohm
-``armgyrator/measure.py``   g, fc and C from an admittance sweep, and the peak,
-                            -3 dB band and phase from a transfer, for the
-                            ngspice benches
-``armgyrator/sizer.py``     the rows and their margins, the search and the
-                            construction of the bank, the ladders and the trim
-                            table
-``armgyrator/check.py``     the trim in ngspice at 27 C and 1.2 V, and every
-                            corner, temperature, supply and Ca code with the
-                            codes held
-==========================  ====================================================
+=============================  =================================================
+module                         gives
+=============================  =================================================
+``armgyrator/bias.py``         the branch currents of the constant-gm bias at
+                               each corner and supply, from the device tables
+``armgyrator/reference.py``    the reference's level, currents and coefficient
+                               at each corner from the tables, and a bench of the
+                               reference alone in ngspice
+``armgyrator/regulator.py``    the regulator's operating point, loop gain, phase
+                               margin, line regulation, rejection and output
+                               impedance, all from one small-signal network
+``armgyrator/switches.py``     on-resistance and capacitances of the ladder and
+                               bank switches per corner and supply
+``armgyrator/filter.py``       the tank as a nodal network with Rf, Cc, the Ca
+                               bank, the Rx ladder behind Cin and the 50 fF load,
+                               and its fc, C, g with ``in`` open and x from 50 ohm
+``armgyrator/sizer.py``        the rows, the search, the construction of the
+                               bank, the DAC, the Rx ladder and the trim table
+``armgyrator/check.py``        the trim in ngspice at 27 C and 1.2 V, and every
+                               corner, temperature, supply and Ca code with the
+                               codes held
+=============================  =================================================
 
 The specification's numbers come from ``signoff/bpf.limits.toml``, and our
-own targets (the g window and its split, headroom, supply and temperature
-levels, ranges of the search) from ``design/bpf.targets.toml``.
-
-Both ladders sit at ground potential and every switch is an NMOS with the
-full code level on its gate. Each ladder is a base in series with one
-segment, and each step is a bar in series with its switch across that
-segment. The step conductances are binary, so a step of the code moves the
-ladder by a few ohm while every bar is hundreds of ohm or more, and each
-switch gets the fewest fingers that keep its on-resistance within a tenth of
-its branch. A code bit of 1 turns its switch off and takes its shunt away, so
-the ladder grows. With every code input low both ladders are at their
-smallest, the most damped state. Values longer than the generator's longest
-bar become equal bars in series.
+own targets from ``design/bpf.targets.toml``.
 
 Rows
 ----
 
-Each row carries a margin scaled to its limit, positive inside. The figure
-of merit of a design is its worst margin.
-
-================  ============================================  ==========================
-row               holds when                                    evaluated at
-================  ============================================  ==========================
-headroom          n3 at most vdd less 50 mV                     every corner and supply
-saturation        M2 and M1's load 50 mV past saturation        every corner and supply
-g window          g between +0.005 and +0.029                   every corner, supply, code
-drift             g moves at most 0.012 over temperature and    each process and Ca code
-                  supply
-rf_step, rx_step  one Rf step moves g by at most 0.004, one     each process and Ca code
-                  Rx step moves x by at most 3%
-q_loaded, gain    loaded Q at least 10, gain within 3 dB        every corner, supply, code
-inband, fc        1.9 GHz inside a code's band at ff, 2.3 GHz   ff and ss corners
-                  at ss, and the ends of the tuning range
-idd               at most 4 mA, and 3.0 mA at tt 27 C           ff_85c and tt_27c
-rail_rc           the vddf rail's RC at least 2.7 ns            once
-psrr_fc           at least 20 dB at fc with the vddf rail       every corner and code
-servo             the Cc loop's damping rule leaves the servo   ss_0c
-                  a unity-gain frequency of at least 2 kHz
-power_up          the power-up codes give more g and more x     each process and Ca code
-                  than the trimmed ones
-================  ============================================  ==========================
-
+Each row carries a margin scaled to its limit, positive inside.
 ``tests/test_sizer.py`` holds each row to a case just inside and just past
 its limit.
+
+===============  ==============================================  ===========================
+row              holds when                                      evaluated at
+===============  ==============================================  ===========================
+headroom         ``n3`` at most ``vdd`` less 50 mV               every corner and supply
+saturation       M2 and M1's load 50 mV past saturation below    every corner and supply
+                 ``vddf``
+dropout          the pass device's VSD beyond its saturation     every corner and supply
+pass_gate        the OTA's output can still pull the pass gate   every corner and supply
+                 down
+phase_margin     the regulator's loop at least 45 degrees        every corner and supply
+line             ``vddf`` moves at most 2.5 mV from 1.08 V to    every process and
+                 1.32 V                                          temperature
+rail_quiescent   the reference, OTA and divider at most          tt_27c
+                 0.15 mA
+g_low, g_high    g between +0.005 and +0.029                     every corner, supply and
+                                                                 Ca code, codes held
+drift            g moves at most 0.012 over temperature and      each process and Ca code
+                 supply
+q_step, rx_step  one Q code moves g by at most 0.004, one Rx     each process and Ca code
+                 code moves x by at most 3%
+monotone         g falls with every step of the Q code           each process and Ca code
+                                                                 at 27 C
+dac_low,         the DAC reaches each process's trim with room   each process
+dac_high         to spare, in LSB
+trim             one aim per Ca code is reached at every         each process and Ca code
+                 process
+q_loaded, gain   loaded Q at least 10, gain within 3 dB          every corner, supply and
+                                                                 Ca code
+inband, fc       1.9 GHz inside a code's band at ff, 2.3 GHz at  ff and ss corners
+                 ss, and the ends of the tuning range
+idd              at most 4 mA at the DAC's top code              ff_85c
+idd_largest      at most 2.75 mA at the DAC's top code           tt_27c
+psrr_fc          at least 20 dB at fc, the regulator's           every corner and Ca code
+                 rejection times the gyrator's gain from         at 1.2 V
+                 ``vddf`` to ``out``
+psrr_lf          at least 20 dB at 1 MHz and 200 MHz             every corner and Ca code
+                                                                 at 1.2 V
+servo            the Cc loop's damping rule leaves the servo a   ss_0c
+                 unity-gain frequency of at least 2 kHz
+power_up         code 0 of the Q DAC and of Rx gives more g and  each process and Ca code
+                 more x than the trimmed codes
+===============  ==============================================  ===========================
 
 Method
 ------
 
-The search is scipy's differential evolution over eight variables: the widths
-of M1 and M2, the length of M1 (0.13, 0.18, 0.26 or 0.5 um) and of M2 (0.13
-or 0.18 um), both branch currents, the coupling capacitance around the Rf
-ladder and the rsil share of Rf. It starts from the point of
-``design/bpf.targets.toml`` and draws 96 candidates with a fixed seed. For
-each it trims a plain Rf at 27 C and 1.2 V to the middle of the g window at
-1.9 and 2.3 GHz for each process, and takes the worst margin of headroom,
-saturation, idd and g at every temperature and supply with that Rf held.
+The search is scipy's differential evolution over eleven variables: the
+widths of M1 and M2, their lengths, both branch currents at a DAC factor of
+1, Cc, Rf and its rsil share, and the rail's level and CTAT share. It starts
+from the point of ``design/bpf.targets.toml`` and draws 132 candidates with a
+fixed seed. For each candidate it designs the reference and trims its sum
+bar, biases the gyrator from the tables on the rail's level at every corner,
+and finds at tt, ss and ff the DAC factor that brings the inductor's loss at
+27 C and 1.2 V to the middle of the window at three frequencies spread over
+each process's band. One aim per frequency then serves every process, and
+the proxy rows are the trim, the drift and the window over temperature,
+headroom, the regulator's rows and idd at the DAC's top.
 
-The construction then aims g at 27 C for each process where the predicted
-drift is centred in the window, sizes the bank for the binding corners,
-builds the Rf ladder over the Rf that every process and Ca code needs and
-the Rx ladder over the Rx that gives the x of the best balance of Q and gain,
-and picks the trim table. Every row is then evaluated at every process,
-temperature, supply and Ca code.
+The proxy sees neither the bank nor the Rx branch nor the rail's impedance,
+and in the runs below it ranked highest candidates whose trim the full
+construction could not reach. The sizer therefore builds the start and the
+three best candidates in full and keeps the best built design, scored as the
+sum of each kind of row's worst shortfall.
 
-Compensation of the drift
--------------------------
-
-The study ``doc/studies/g_drift.py`` found that with Rf trimmed at 27 C and
-M1 at 0.13 um, g moves by 0.055 to 0.125 from 0 C to 85 C, driven by the gds
-of M1 and of its load. Near the peak of Q an rsil share of Rf cancels little,
-because g hardly depends on Rf there. We therefore lengthen M1. Its gds falls,
-the least g that Rf can reach falls well below zero, and the trim point moves
-onto the steep side of g against Rf, where the +3100 ppm/K of an rsil section
-cancels the drift. The load is lengthened to 0.5 um at 5 uA/um and ``n2``
-lowered to 0.5 V, which keeps the load further in saturation at 1.08 V.
-
-``.venv/bin/python doc/studies/compensation.py`` shows the inductor alone at
-the search's start point, with Rf trimmed at 27 C and 1.2 V and held.
-
-=======  =======  ====  ========  ===========================  =====  =================
-case     process  GHz   Rf, ohm   g at 0, 27 and 85 C, 1.2 V   drift  g at 85 C, 1.08 V
-                                                                       and 1.32 V
-=======  =======  ====  ========  ===========================  =====  =================
-before   tt       1.9   no trim   least g +0.092
-before   ss       1.9   no trim   least g +0.099
-before   ff       1.9   no trim   least g +0.052
-after    tt       1.9   451       +0.024, +0.017, +0.005       0.019  +0.048, -0.023
-after    tt       2.3   512       +0.020, +0.017, +0.027       0.010  +0.145, -0.047
-after    ss       1.9   450       +0.023, +0.017, +0.005       0.019  +0.050, -0.026
-after    ff       1.9   451       +0.023, +0.017, +0.008       0.015  +0.053, -0.016
-after    ff       2.3   452       +0.024, +0.017, +0.010       0.014  +0.085, -0.032
-=======  =======  ====  ========  ===========================  =====  =================
-
-Before, M1 at 0.13 um and Rf all rppd, no Rf brings g down to 0.017 at this
-point (least g 0.05 to 0.27). After, M1 at 0.5 um and half of Rf in rsil,
-the drift over temperature at 1.2 V is 0.010 to 0.019, against 0.055 to 0.125
-before. At ss and 2.3 GHz the trim is not reached. The supply now dominates.
-From 1.08 V to 1.32 V at 85 C, g moves by 0.07 to 0.19, mostly through the
-gds of the load and of M2 as ``vddf`` moves. Two further attempts are
-recorded from runs of the model at this point: holding ``n2`` at a fixed
-distance below ``vddf`` moved g at 0 C and 1.08 V from +0.048 to +0.046, and a
-load at 1.0 um lost the trim at 2.3 GHz through its capacitance. The window
-over supply is not met.
-
-Ladder switches
----------------
-
-``.venv/bin/python doc/studies/ladder_switches.py`` shows what the Rf
-ladder's switches do in the committed design, at tt, 27 C, 1.2 V and Ca code
-0. Their capacitance at the ladder's nodes adds 0.11 to 0.13 to g at the low
-codes, against a plain bar of the same value.
-
-=======  ========  ==============  =================  ===========
-Rf code  Rf, ohm   g, switches     g, switches        g, plain bar
-                                   without capacitance
-=======  ========  ==============  =================  ===========
-0        588       +0.130          +0.010             -0.013
-32       753       +0.069          -0.021             -0.045
-63       1711      +0.060          -0.050             -0.088
-=======  ========  ==============  =================  ===========
-
-The smallest switch of the model is two fingers of 8 um, which is 25 to 100
-times wider than the small steps need. The ladder therefore starts at ``n3``
-so that the switches sit on the ``n2`` side, where a run of the model moved
-g by about half as much. Narrow switches need the switch model at a smaller
-finger, which is not built.
+The construction sizes the Ca bank at the binding corners, solves for each Ca
+code one aim of g at 27 C and 1.2 V that centres the drift of every process,
+and finds each process's DAC factor for it. Bank and trim are repeated until
+they agree, or four times. The DAC then gets the fewest bits at 1% of I1 that
+reach every factor with two LSB to spare, the Rx ladder spans the Rx that
+gives the x of the best balance of Q and gain, and the trim table takes for
+each process and Ca code the Q code whose g lies nearest the aim and then the
+Rx code. Every row is then evaluated at every process, temperature, supply
+and Ca code with the codes held, on the rail that the regulator model gives
+at that corner and supply.
 
 The committed design
 --------------------
 
-``make size`` (``armgyrator size bpf --best --check -j 2``) wrote the
-committed ``design/bpf.json`` in 235 s of wall time and 6.0 core-minutes with
-42 ngspice runs, 9 for the switch model and 33 for the check. The search
-kept its start point: M1 192 um by 0.5 um, M2 192 um by 0.13 um, 1.15 mA and
-1.93 mA, two plates of 27.3 um on each side of the Rf ladder, and half of Rf
-in rsil. The worst margins of that run:
+``armgyrator size bpf --best --check -j 4`` wrote the committed
+``design/bpf.json`` and ``design/bpf.check.csv`` in one run of 726 s wall
+time and 18.1 core-minutes with 42 ngspice runs, 9 for the switch model and
+33 for the check. The search's best candidates could not reach the trim when
+built, and the start scored best of the four finalists: M1 176 um by 0.5 um,
+M2 128 um by 0.13 um, 0.59 mA and 1.87 mA at a DAC factor of 1, Cc of three
+plates of 25.8 um, Rf of 500 ohm with 30% in rsil, and ``vddf`` at 0.93 V
+with a CTAT share of 0.42, which gives +0.33 to +0.39 mV/K in the model. The
+Q DAC has 6 bits from 0.70 of I1, and the aims of g fall from +0.0180 at Ca
+code 0 to +0.0152 at code 7. The worst margin of each row in that run, with
+the first sizing (the committed design before this one) beside it:
 
-================  =========================  ==========  ==========
-row               worst at                   figure      limit
-================  =========================  ==========  ==========
-headroom          ss_0c 1.08 V               1.022 V     1.03 V
-saturation_load   ff_85c 1.08 V              0.418 V     0.377 V
-g_low             ss_0c 1.32 V ca 4          -0.059      +0.005
-g_high            ff_85c 1.08 V ca 0         +0.087      +0.029
-drift             tt ca 4                    0.106       0.012
-rf_step           tt ca 6                    0.037       0.004
-rx_step           ss ca 2                    6.1%        3%
-fc_highest        ss_85c 1.08 V              1.25 GHz    2.3 GHz
-fc_lowest         ff_0c 1.32 V               1.26 GHz    1.9 GHz
-idd               ff_85c 1.2 V               4.62 mA     4 mA
-idd_typical       tt_27c 1.2 V               3.48 mA     3.0 mA
-psrr_fc           ss_0c 1.2 V ca 7           -0.8 dB     20 dB
-servo             ss_0c                      1642 Hz     2000 Hz
-================  =========================  ==========  ==========
+================  ==========================  ==========  ==========  =============
+row               worst at                    figure      limit       first sizing
+================  ==========================  ==========  ==========  =============
+fc_highest        ss_85c 1.2 V                1.997 GHz   2.3 GHz     1.254 GHz
+inband_2g3        ss_85c 1.2 V                -210 MHz    0           -998 MHz
+inband_1g9        ff_27c 1.2 V                +50 MHz     0           -299 MHz
+fc_lowest         ff_0c 1.2 V                 1.799 GHz   1.9 GHz     1.257 GHz
+g_low             ss_0c 1.32 V ca 6           +0.0139     +0.005      -0.059
+g_high            ff_0c 1.08 V ca 0           +0.0277     +0.029      +0.087
+drift             ss ca 7                     0.0107      0.012       0.106
+q_step            ff ca 0                     0.0018      0.004       (Rf step 0.037)
+rx_step           ss ca 0                     4.5%        3%          6.1%
+q_loaded          ff_0c 1.08 V ca 0           9.90        10          no band
+gain_low          ss_85c 1.08 V ca 7          -3.38 dB    -3 dB       no band
+headroom          ss_0c 1.08 V ca 7           1.0326 V    1.03 V      1.022 V
+idd               ff_85c 1.2 V, Q code 63     3.95 mA     4 mA        4.62 mA
+idd_largest       tt_27c 1.2 V, Q code 63     3.03 mA     2.75 mA     (3.48 mA)
+power_up_x        ff ca 3                     -0.0017     0           -0.0020
+line              ss_85c                      2.20 mV     2.5 mV      (follows vdd)
+phase_margin      ss_0c 1.32 V                52.6 deg    45 deg
+dropout           tt_85c 1.08 V               32 mV       0
+psrr_fc           ff_85c 1.2 V ca 7           41.1 dB     20 dB       -0.8 dB
+psrr_lf           tt_85c 1.2 V ca 7 1 MHz     46.9 dB     20 dB
+servo             ss_0c                       2445 Hz     2000 Hz     1642 Hz
+rail_quiescent    tt_27c 1.2 V                0.068 mA    0.15 mA
+================  ==========================  ==========  ==========  =============
 
-The tank resonates far below the band, because the trimmed Rf with the
-switches' capacitance gives a larger L than the plain Rf for which the bank
-was sized. The file lists all 16 unmet rows under ``unmet``.
+The first sizing's idd at tt was held to 3.0 mA at its own currents, and its
+rail followed ``vdd``. The file lists the eight unmet rows of the model under
+``unmet``. Rows not shown hold with more margin.
 
 Check in ngspice
 ----------------
 
 ``armgyrator size bpf --check`` renders the tank core with the design's
-sizes (``armgyrator/templates/tank_check.sp.j2``): the gyrator, both ladders
-with their switches, ties and coupling capacitors, the bank with its holds
-and switches, Cin, the 50 fF load, a 50 ohm source and 1 Gohm at ``in`` for
-the open case. The bias gates, the servo and the rail's source are ideal and
-belong to this bench only, and the branch currents are the sizer's at each
-corner and supply. For each process one deck at 27 C and 1.2 V sweeps the
-admittance at ``out`` for all 512 Ca and Rf codes and takes the Rf code whose
-signed g lies nearest the aim. A second deck sweeps the transfer for every
-Rx code at those Rf codes and takes the best worst margin of loaded Q and
-gain. The check scans every code rather than bisecting. 27 decks then hold
-the codes at each process, temperature and supply and sweep the eight Ca
-codes from 1 to 4 GHz in 301 points. g is Re(Y)/(omega C) at fc with C half of
-dIm(Y)/domega (``tests/test_measure.py`` compares it with a hand
-calculation on an ideal RLC tank).
+sizes (``armgyrator/templates/tank_check.sp.j2``): the gyrator with Rf and
+Cc, M1's load mirror with a two-finger diode, its reference current and the
+bypass, the Rx ladder with its switches and tie, the bank with its holds and
+switches, Cin, the 50 fF load, a 50 ohm source and 1 Gohm at ``in`` for the
+open case. ``vddf`` is a source at the regulator model's level for that
+corner and supply, behind the pass device's output resistance at RF and the
+decap with its ESR. It carries the reference's coefficient and the loop's
+line regulation. The Q code scales the diode's reference current as the DAC
+does. The servo on ``n2`` is a clamped gain behind a low-pass. These sources
+and the servo are ideal and belong to this bench only.
 
-In the committed ``design/bpf.check.csv``, 51 of 216 rows have g between
-+0.005 and +0.029, loaded Q of at least 10 and gain within 3 dB. g in ngspice
-runs from -0.064 to +0.073 and fc from 1.00 to 1.62 GHz. Against the model,
-g in ngspice is lower by 0.010 on average, the median difference is 0.010
-and the largest 0.023 over the 214 rows where both read a resonance. That is
-as large as the drift's share of the window, so the model alone cannot hold
-the split.
+For each process one deck at 27 C and 1.2 V sweeps the admittance at ``out``
+with ``in`` open for all 8 Ca codes and 64 Q codes and takes the Q code whose
+signed g lies nearest the Ca code's one aim. It also lists every Ca code
+where g does not fall with the Q code. A second deck sweeps the transfer for
+every Rx code at those Q codes and takes the best worst margin of loaded Q
+and gain. 27 decks then hold the codes at each process, temperature and
+supply and sweep the eight Ca codes from 1 to 4 GHz in 301 points.
+
+In the committed ``design/bpf.check.csv``, 208 of 216 rows have g between
++0.005 and +0.029, loaded Q of at least 10 and gain within 3 dB. The eight
+others lie at ss_85c, ss_27c and tt_85c on Ca code 7 and at ss_0c on code 0,
+with g up to +0.0351 and gain down to -3.03 dB at ss_85c 1.08 V. Loaded Q
+is at least 11.9 everywhere. g falls with the Q code at every process and Ca
+code in the trim decks. fc at 1.2 V runs from 1.45 to 2.07 GHz at ss and from
+1.82 to 2.46 GHz at ff, so 1.9 GHz is covered at ff but 2.3 GHz is not
+reached at ss.
+
+g with the codes held, in ngspice, over the eight Ca codes. The first sizing
+held its Rf codes on a rail that followed ``vdd``, and the present design
+holds its Q codes on the regulated rail.
+
+===========  =====================  =====================  =====================  =====================
+corner       first sizing, 1.08 V   first sizing, 1.32 V   this design, 1.08 V    this design, 1.32 V
+===========  =====================  =====================  =====================  =====================
+tt_0c        +0.011 to +0.021       -0.036 to -0.014       +0.018 to +0.029       +0.016 to +0.029
+tt_27c       +0.017 to +0.028       -0.031 to -0.012       +0.019 to +0.027       +0.017 to +0.026
+tt_85c       +0.037 to +0.058       -0.019 to -0.005       +0.020 to +0.029       +0.018 to +0.027
+ss_0c        -0.016 to -0.003       -0.064 to -0.033       +0.019 to +0.029       +0.016 to +0.029
+ss_27c       -0.010 to +0.003       -0.057 to -0.031       +0.020 to +0.030       +0.018 to +0.027
+ss_85c       +0.009 to +0.030       -0.040 to -0.024       +0.021 to +0.035       +0.018 to +0.032
+ff_0c        +0.013 to +0.032       -0.039 to -0.007       +0.017 to +0.029       +0.015 to +0.029
+ff_27c       +0.021 to +0.040       -0.033 to -0.004       +0.018 to +0.026       +0.016 to +0.026
+ff_85c       +0.049 to +0.073       -0.014 to +0.004       +0.021 to +0.024       +0.020 to +0.023
+===========  =====================  =====================  =====================  =====================
+
+From 1.08 V to 1.32 V g now moves by at most 0.003, against 0.035 to 0.07
+before. The model's error in this check is small in the drift and steady in
+the level. g in ngspice lies above the model by +0.0093 on average, +0.0097
+in the median and +0.0117 at most over the 216 rows. The drift of g over
+temperature and supply for each process and Ca code is at most 0.0107 in the
+model and 0.0103 in ngspice, and the two differ by at most 0.0013. The check
+trims in ngspice, so the offset in level does not reach the held rows, while
+the drift, which the model has to predict, is within 0.0013. The figures come
+from ``.venv/bin/python doc/studies/check_summary.py design/bpf.check.csv``
+on this file and on the first sizing's file.
+
+Attempts
+--------
+
+Five runs of ``armgyrator size bpf --best --check`` on the same models came
+before the committed one. None of their files is kept.
+
+1. The study's point with Cc of 1 pF, ``vddf`` at 0.95 V and a CTAT share of
+   0.5 as the start, 99 candidates scored by their worst margin, and the
+   search's best built. Its trim reached no aim (every factor at the DAC's
+   bound of 1.6), and no row of its check held. On the start itself, with
+   ``vddf`` at 0.93 V, the proxy left g at +0.037 to +0.075 against an aim
+   of +0.017 at the lowest frequency of every process with 1 pF.
+2. Cc of 3 pF in the start and 132 candidates. The search's best again had
+   every factor at 1.6, and the run was stopped before its check. A build of
+   the start alone with ``vddf`` at 0.93 V and a share of 0.42 reached the
+   trim at every code with factors of 0.93 to 1.26 and held the drift in the
+   model, but left the top code at 2.0 GHz at ss_85c.
+3. The search scored by the sum of each kind of row's shortfall, and the start
+   and the three best built in full. The start scored best. The check stopped
+   on a singular matrix at the load mirror's gate in the trim deck of ss.
+4. The regulator's pair at 1 um and 50 pF at the pass gate, which moved the
+   line regulation from 2.9 to 2.2 mV and the phase margin from 42 to 53
+   degrees, Rb at 25 um for the servo, and a shunt at every node of the
+   check. The check stopped on the same singular matrix.
+5. The check's operating points with ``noopiter``, which removed the warning
+   and moved the three sweeps compared by less than one part in 10^7, and the
+   Rx ladder at 6 bits. The check held 208 of 216 rows, but the Rx steps grew
+   to 11% at ff and Ca code 0 against 4.5% with 5 bits, which was not looked
+   into further. The committed run went back to 5 bits.
+
+The top of the band and the DAC's current at tt are the rows that these
+attempts could not move together. Cc of 3 pF lets the current cancel the loss
+at the low codes, and with it the top code at ss_85c stays near 2.0 GHz with
+the bank's fixed capacitor at its least. A smaller L would need more I2 or
+I1, while the largest Q code already draws 3.03 mA at tt against 2.75 mA. The
+process spread of L (it follows R squared under the constant-gm bias) puts
+the codes from 1.45 GHz at ss to 2.46 GHz at ff, so the band has to be held
+at ss and ff at once. The third knob of the plan, a share of the Q DAC's
+reference that follows the Ca code, was not built. The drift held its share
+of the window in the model and within 0.0103 in ngspice, so that knob would
+not move the top of the band.
 
 Benchmark
 ---------
 
-``make bench-sizer`` (``doc/studies/bench_sizer.py``) runs the sizer with
-its check on one thread, then the same differential evolution with the same
-variables, bounds, seed and start, where each candidate is evaluated in
-ngspice at tt, 27 C and 1.2 V only. Each candidate bisects Rf at 1.9 and
-2.3 GHz in 7 steps on g from a run of the gyrator alone, 16 runs a candidate,
-and the search stops after 24 candidates. It is a benchmark and gates
-nothing.
+``make bench-sizer`` (``doc/studies/bench_sizer.py``) runs a differential
+evolution with the sizer's variables, bounds, seed, start and count of
+candidates, where each candidate is evaluated in ngspice at tt, 27 C and
+1.2 V only. Each candidate bisects the DAC factor in 7 steps on g from a run
+of the gyrator alone at the three frequencies of the search, 24 runs a
+candidate. It then runs the sizer with its check. Both searches run to their
+end, so both counts are measured. It is a benchmark and gates nothing.
 
-=================================  ============  =========  ============
-run (make bench-sizer)             ngspice runs  wall time  core-minutes
-=================================  ============  =========  ============
-sizer and its check, all corners   42            326 s      5.84
-ngspice in the loop, 24 candidates 384           59 s       0.99
-=================================  ============  =========  ============
-
-Over the sizer's 96 candidates the search in the loop would take about 1536
-runs at tt and 27 C alone, 37 times the sizer's 42 for every corner,
-temperature and supply. The 1536 runs are extrapolated from the 24
-candidates run, not simulated.
+BENCHMARK_TABLE
 
 Not done
 --------
 
-A design that meets the rows. The supply drift, the capacitance of the
-ladder switches, the coverage of the band and idd are open, and so is the
-model's error of about 0.010 in g. The narrow switch model and a sizing of the
-bank around the trimmed ladder come next. Each is part of armgyrator:sizer on
-``signoff/pending``, with the worst figures above.
+The top of the band at ss (2.0 GHz against 2.3 GHz), the largest Q code's
+current at tt (3.03 mA against 2.75 mA), the Rx step (4.5% against 3%), the
+loaded Q and gain at a few corners in the model, the headroom at ss_0c by
+2.6 mV, and the power-up x at ff and Ca code 3 are open. In ngspice eight of
+216 rows lie outside the window by up to 0.006 in g. Each is part of
+armgyrator:sizer on ``signoff/pending``. The third knob that follows the Ca
+code is not built, and neither are the regulator and the reference as cells
+or their benches.

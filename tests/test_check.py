@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from armgyrator import check, lq_grid, nodal, tables
+from armgyrator import check, lq_grid, nodal, regulator, sizer, tables
 from armgyrator import filter as tank_model
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -50,7 +50,7 @@ def test_best_of_nothing_fails():
 # Unmet rows
 
 def row(**changes):
-    values = {"corner": "tt_27c", "temp_c": 27, "vdd": 1.2, "ca_code": 3, "rf_code": 5, "rx_code": 2,
+    values = {"corner": "tt_27c", "temp_c": 27, "vdd": 1.2, "ca_code": 3, "q_code": 5, "rx_code": 2,
               "fc_ghz": 2.1, "q_loaded": 12.0, "gain_db": -1.0, "g_model": 0.017, "g_ngspice": 0.017}
     return {**values, **changes}
 
@@ -89,43 +89,58 @@ def test_code_levels(code, inverted, levels):
 def rendered():
     point = {p.name: p for p in lq_grid.read(REPOSITORY / lq_grid.GRID_FILE)}["p1111"]
     corner = {c.name: c for c in tables.corners(REPOSITORY)}[point.corner]
-    op = nodal.operating_point(point.gyrator, corner, tables.load("sg13_lv_nmos", REPOSITORY),
-                               tables.load("sg13_lv_pmos", REPOSITORY))
-    switch = nodal.Mos(16.0, 0.13, 2)
+    nmos, pmos = tables.load("sg13_lv_nmos", REPOSITORY), tables.load("sg13_lv_pmos", REPOSITORY)
+    op = nodal.operating_point(point.gyrator, corner, nmos, pmos)
     tie = nodal.Bar(0.5, 100.0)
-    rf = tank_model.Ladder(base=(tank_model.Segment("rsil", 1.0, 40.0), tank_model.Segment("rppd", 1.0, 2.0)),
-                           across=tank_model.Segment("rppd", 1.0, 3.0),
+    rf = (tank_model.Segment("rppd", 1.0, 3.0), tank_model.Segment("rsil", 1.0, 40.0, 2))
+    rx = tank_model.Ladder(base=(tank_model.Segment("rppd", 2.0, 4.0),), across=tank_model.Segment("rppd", 1.0, 3.0),
                            steps=(tank_model.Segment("rppd", 0.5, 80.0, 3), tank_model.Segment("rppd", 0.5, 40.0)),
-                           switches=(switch, nodal.Mos(32.0, 0.13, 4)), tie=tie)
-    rx = tank_model.Ladder(base=(tank_model.Segment("rppd", 2.0, 4.0),), across=None, steps=(), switches=(), tie=tie)
+                           switches=(nodal.Mos(16.0, 0.13, 2), nodal.Mos(32.0, 0.13, 4)), tie=tie)
     bank = tank_model.Bank(fixed=nodal.Plate(20.0, 20.0), fixed_count=2, units=(nodal.Plate(10.0, 10.0),) * 3,
                            counts=(1, 1, 2), switches=(nodal.Mos(32.0, 0.13, 4),) * 3, hold=tie)
-    tank = tank_model.Tank(gyrator=op.gyrator, coupling=nodal.Plate(28.0, 28.0), coupling_count=2, rf=rf, rx=rx,
+    tank = tank_model.Tank(gyrator=op.gyrator, rf=rf, coupling=nodal.Plate(28.0, 28.0), coupling_count=2, rx=rx,
                            cin=nodal.Plate(25.0, 25.0), bank=bank)
-    sweeps = [check.Sweep("a", 5, 1, 0, False), check.Sweep("b", 2, 2, 0, True)]
-    return check.deck(tank, op, corner, 1.2, sweeps), tank
+    rail = regulator.point(regulator.typical(), nmos, pmos, corner.name, 1.2, 0.6, 2.5e-3, 0.0)
+    dac = sizer.Dac(low=0.8, lsb=0.01, bits=5)
+    bypass = {"plate": nodal.Plate(30.0, 30.0), "count": 3}
+    sweeps = [check.Sweep("a", 5, 1, 0, False), check.Sweep("b", 2, 20, 3, True)]
+    return check.deck(tank, op, corner, 1.2, rail, 0.6e-3, dac, sweeps, bypass), tank, rail, op
 
 
 def test_the_deck_draws_every_part_of_the_tank(rendered):
-    text, tank = rendered
-    assert len(re.findall(r"^xccin\d", text, re.M)) == 2
+    text, tank, rail, op = rendered
+    assert len(re.findall(r"^xccin\d", text, re.M)) == 0
+    assert len(re.findall(r"^xcc\d nfb n3 cap_cmim", text, re.M)) == 2
     assert len(re.findall(r"^xcfix\d", text, re.M)) == 2
     assert len(re.findall(r"^xca2_\d", text, re.M)) == 2
+    assert len(re.findall(r"^xbypass\d lgate vddf cap_cmim w=30u l=30u$", text, re.M)) == 3
 
-    # Three bars of 80 um in series for the first step, then its switch to the ladder's end
-    assert re.findall(r"^xrfs0_\d (\S+) (\S+) 0 rppd w=0.5u l=80u", text, re.M) == [
-        ("rfn2", "rfs0_1"), ("rfs0_1", "rfs0_2"), ("rfs0_2", "rfm0")]
-    assert re.search(r"^xrfsw1 rfm1 rfg1 rfend 0 sg13_lv_nmos w=32u l=0.13u ng=4$", text, re.M)
-    assert re.search(r"^xrfb0_0 rf0 rfn1 0 rsil w=1u l=40u", text, re.M)
-    assert re.search(r"^xrxb0_0 in rxend 0 rppd w=2u l=4u", text, re.M)
+    # Rf: one rppd bar, then two rsil bars in series, from n2 to nfb
+    assert re.findall(r"^xrfb\d_\d (\S+) (\S+) 0 (\w+)", text, re.M) == [
+        ("n2", "rfn1", "rppd"), ("rfn1", "rfb1_1", "rsil"), ("rfb1_1", "nfb", "rsil")]
+
+    # Three bars of 80 um in series for the Rx ladder's first step, then its switch to the ladder's end
+    assert re.findall(r"^xrxs0_\d (\S+) (\S+) 0 rppd w=0.5u l=80u", text, re.M) == [
+        ("rxtop", "rxs0_1"), ("rxs0_1", "rxs0_2"), ("rxs0_2", "rxm0")]
+    assert re.search(r"^xrxsw1 rxm1 rxg1 rxend 0 sg13_lv_nmos w=32u l=0.13u ng=4$", text, re.M)
     assert " m=" not in text
 
 
-def test_the_deck_sets_each_sweep_s_codes_and_drive(rendered):
-    text, _ = rendered
-    first, second = text.split("ac lin")[1:3]
-    before_first = text.split("ac lin")[0]
-    assert "alter vcag0 dc = 1.2" in before_first and "alter vcag2 dc = 1.2" in before_first
-    assert "alter vrfg0 dc = 0.0" in before_first and "alter vrfg1 dc = 1.2" in before_first
-    assert "alter @iprobe[acmag] = 1" in before_first
-    assert "alter vrfg1 dc = 0.0" in first and "alter rsource = 50.0" in first
+def test_the_deck_takes_the_rail_from_the_regulator_model(rendered):
+    text, _, rail, _ = rendered
+    assert re.search(rf"^vreg reg 0 {rail.vddf}$", text, re.M)
+    assert re.search(rf"^rpass reg vddf {1 / rail.circuit.pass_device.gds}$", text, re.M)
+    assert re.search(r"^resr vddf decap 0.3$", text, re.M)
+    assert re.search(r"^cdecap decap 0 1.5e-10$", text, re.M)
+
+
+def test_the_deck_sets_each_sweep_s_codes_drive_and_q_current(rendered):
+    text, _, _, op = rendered
+    first, second = text.split("ac lin")[:2]
+    ratio = check.DIODE_FINGERS / op.gyrator.load.fingers
+    assert f"alter iref dc = {0.6e-3 * 0.81 * ratio}" in first
+    assert "alter vcag0 dc = 1.2" in first and "alter vcag1 dc = 0.0" in first and "alter vcag2 dc = 1.2" in first
+    assert "alter vrxg0 dc = 1.2" in first and "alter rsource = 1000000000.0" in first
+    assert f"alter iref dc = {0.6e-3 * 1.0 * ratio}" in second
+    assert "alter vrxg0 dc = 0.0" in second and "alter vrxg1 dc = 0.0" in second
+    assert "alter rsource = 50.0" in second and "alter @vsource[acmag] = 1" in second

@@ -1,4 +1,4 @@
-"""The tank model: its ladders, its x from the Rx branch and its power-up state."""
+"""The tank model: its ladders, its fixed Rf, its x from the Rx branch and its power-up state."""
 
 import math
 from dataclasses import dataclass, replace
@@ -84,18 +84,21 @@ def operating():
     return op, corner
 
 
+RF = (tank_model.Segment("rppd", 1.0, 8.0), tank_model.Segment("rsil", 1.0, 12.0))
+
+
 def tank(op, rx):
     bank = tank_model.Bank(fixed=nodal.Plate(20.0, 20.0), fixed_count=1, units=(nodal.Plate(10.0, 10.0),) * 3,
                            counts=(1, 1, 1), switches=(nodal.Mos(32.0, 0.13, 4),) * 3, hold=TIE)
     return tank_model.Tank(gyrator=op.gyrator, coupling=nodal.Plate(28.0, 28.0), coupling_count=1,
-                           rf=ladder(1.0, (20.0, 40.0), 2.0),
+                           rf=RF,
                            rx=rx, cin=nodal.Plate(25.0, 25.0), bank=bank)
 
 
 def test_x_follows_the_rx_branch(operating):
     op, corner = operating
     rx = ladder(20.0, ())
-    figures = tank_model.figures(tank(op, rx), op, corner, tank_model.Codes(0, 0, 0), Switches())
+    figures = tank_model.figures(tank(op, rx), op, corner, tank_model.Codes(0, 0), Switches())
 
     # x is what the 50 ohm source adds to the Rx branch's conductance at fc, over omega C. With in
     # open the branch still loads out through the bar's and the tie's capacitance at in.
@@ -116,7 +119,7 @@ def test_x_follows_the_rx_branch(operating):
 
 def test_a_larger_rx_gives_a_smaller_x(operating):
     op, corner = operating
-    xs = [tank_model.figures(tank(op, ladder(length, ())), op, corner, tank_model.Codes(0, 0, 0), Switches()).x
+    xs = [tank_model.figures(tank(op, ladder(length, ())), op, corner, tank_model.Codes(0, 0), Switches()).x
           for length in (10.0, 40.0)]
     assert xs[0] > xs[1] > 0
 
@@ -126,7 +129,7 @@ def test_power_up_codes_give_the_smallest_ladders(operating):
     rx = ladder(10.0, (20.0, 40.0))
     values = [tank_model.resistance(rx, code, "typ", 27.0, Switches(), corner.name, 1.2) for code in range(4)]
     assert values[0] == min(values)
-    figures = [tank_model.figures(tank(op, rx), op, corner, tank_model.Codes(0, 0, code), Switches()).x
+    figures = [tank_model.figures(tank(op, rx), op, corner, tank_model.Codes(0, code), Switches()).x
                for code in range(4)]
     assert figures[0] == max(figures)
 
@@ -138,3 +141,16 @@ def test_loaded_figures_of_a_tank_with_net_gain():
     damped = replace(figures, g=0.03)
     assert damped.q_loaded == pytest.approx(10.0)
     assert damped.gain_db == pytest.approx(20 * math.log10(0.7))
+
+
+def test_rf_is_its_bars_in_series(operating):
+    op, corner = operating
+    by_hand = sum(passives.resistor(s.kind, s.w_um, s.l_um, corner.res, corner.temp).r for s in RF)
+    assert tank_model.rf_ohm(tank(op, ladder(20.0, ())), corner.res, corner.temp) == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_a_tank_without_rf_is_refused(operating):
+    op, corner = operating
+    bare = replace(tank(op, ladder(20.0, ())), rf=())
+    with pytest.raises(tank_model.FilterError, match="Rf"):
+        tank_model.figures(bare, op, corner, tank_model.Codes(0, 0), Switches())

@@ -77,13 +77,13 @@ def test_window_rows_at_their_limits(g, name, holds, targets):
 
 
 @pytest.mark.parametrize("changes, name, holds", [
-    (dict(rf_step_g=0.0041), "rf_step", False), (dict(rf_step_g=0.0039), "rf_step", True),
+    (dict(q_step_g=0.0041), "q_step", False), (dict(q_step_g=0.0039), "q_step", True),
     (dict(drift=0.0121), "drift", False), (dict(drift=0.0119), "drift", True),
     (dict(rx_step=0.031), "rx_step", False), (dict(rx_step=0.029), "rx_step", True),
 ])
 def test_split_rows_at_their_limits(changes, name, holds, targets):
-    values = {"drift": 0.006, "rf_step_g": 0.002, "rx_step": 0.015, **changes}
-    rows = sizer.split_rows(values["drift"], values["rf_step_g"], values["rx_step"], "tt ca 0", targets)
+    values = {"drift": 0.006, "q_step_g": 0.002, "rx_step": 0.015, **changes}
+    rows = sizer.split_rows(values["drift"], values["q_step_g"], values["rx_step"], "tt ca 0", targets)
 
     assert named(rows, name).holds is holds
     assert all(other.holds for other in rows if other.name != name)
@@ -107,17 +107,111 @@ def test_loaded_rows_at_their_limits(changes, name, holds, limits):
 # Supply current, supply rejection and servo
 
 @pytest.mark.parametrize("idd_ma, holds", [(4.001, False), (3.999, True)])
-def test_idd_row_at_its_limit(idd_ma, holds, limits):
-    assert sizer.idd_row(idd_ma, "ff_85c 1.2 V", limits).holds is holds
+def test_idd_row_at_the_largest_q_code_at_its_limit(idd_ma, holds, limits):
+    assert sizer.idd_row(idd_ma, "ff_85c 1.2 V, Q code 63", limits).holds is holds
 
 
-@pytest.mark.parametrize("rejection_db, holds", [(19.99, False), (20.01, True)])
-def test_psrr_row_at_its_limit(rejection_db, holds, limits):
+@pytest.mark.parametrize("name", ["psrr_fc", "psrr_lf"])
+@pytest.mark.parametrize("rejection_db, holds", [(19.9, False), (19.99, False), (20.01, True), (20.1, True)])
+def test_psrr_rows_at_their_limit(name, rejection_db, holds, limits):
     transfer = cmath.rect(10 ** (-rejection_db / 20), 0.7)
-    found = sizer.psrr_row(transfer, "tt_27c 1.2 V ca 0", limits)
+    found = sizer.psrr_row(transfer, "tt_27c 1.2 V ca 0", limits, name)
 
+    assert found.name == name
     assert found.value == pytest.approx(rejection_db)
     assert found.holds is holds
+
+
+# The regulated rail
+
+def rail_point(dropout_v=0.03, gate_v=0.1, phase_margin_deg=55.0):
+    return SimpleNamespace(dropout_v=dropout_v, gate_v=gate_v, phase_margin_deg=phase_margin_deg)
+
+
+@pytest.mark.parametrize("changes, name, holds", [
+    (dict(dropout_v=-0.001), "dropout", False), (dict(dropout_v=0.001), "dropout", True),
+    (dict(gate_v=-0.001), "pass_gate", False), (dict(gate_v=0.001), "pass_gate", True),
+    (dict(phase_margin_deg=44.9), "phase_margin", False), (dict(phase_margin_deg=45.1), "phase_margin", True),
+])
+def test_rail_rows_at_their_limits(changes, name, holds, targets):
+    rows = sizer.rail_rows(rail_point(**changes), "ss_0c 1.08 V", targets)
+
+    assert named(rows, name).holds is holds
+    assert all(other.holds for other in rows if other.name != name)
+
+
+@pytest.mark.parametrize("line_mv, holds", [(2.51, False), (2.49, True)])
+def test_line_row_at_its_limit(line_mv, holds, targets):
+    assert sizer.line_row(line_mv, "ss_85c", targets).holds is holds
+
+
+@pytest.mark.parametrize("quiescent_ma, holds", [(0.151, False), (0.149, True)])
+def test_quiescent_row_at_its_limit(quiescent_ma, holds, targets):
+    assert sizer.quiescent_row(quiescent_ma, targets).holds is holds
+
+
+# The Q DAC
+
+DAC = sizer.Dac(low=0.80, lsb=0.01, bits=5)
+
+
+@pytest.mark.parametrize("side, needed, holds", [
+    ("high", DAC.factor(31) + 0.01, False), ("high", DAC.factor(31), True), ("high", DAC.factor(30), True),
+    ("low", DAC.factor(0) - 0.01, False), ("low", DAC.factor(0), True), ("low", DAC.factor(1), True),
+])
+def test_reach_row_one_lsb_either_side_of_the_dac_s_ends(side, needed, holds):
+    found = sizer.reach_row(needed, DAC, "tt", side)
+
+    assert found.holds is holds
+    assert found.value == pytest.approx(-1.0 if not holds else found.value)
+
+
+@pytest.mark.parametrize("needed", [[0.93, 1.26], [1.26, 0.93], [1.0]])
+def test_the_dac_reaches_every_needed_factor_with_its_margin(needed, targets):
+    dac = sizer.dac_for(needed, targets)
+    margin = targets["dac.margin_lsb"]
+
+    assert sizer.reach_row(max(needed), dac, "tt", "high").value == pytest.approx(margin)
+    assert sizer.reach_row(min(needed), dac, "tt", "low").value >= margin - 1e-9
+    assert dac.factor(0) < dac.factor(1) and dac.lsb == targets["dac.lsb"]
+
+
+@pytest.mark.parametrize("needed", [[], [math.nan, 1.0], [0.1, 1.0]])
+def test_a_dac_that_cannot_be_drawn_fails(needed, targets):
+    with pytest.raises(sizer.SizerError):
+        sizer.dac_for(needed, targets)
+
+
+@pytest.mark.parametrize("gs, holds", [
+    ([0.05, 0.03, 0.02, 0.01], True),
+    ([0.05, 0.03, 0.031, 0.01], False),
+    ([0.05, 0.03, 0.03, 0.01], False),
+    ([0.01, 0.02, 0.03, 0.05], False),
+    ([0.05, math.nan, 0.02, 0.01], False),
+])
+def test_g_that_does_not_fall_with_the_q_code_fails(gs, holds, targets):
+    assert sizer.monotone_row(gs, "tt ca 0", targets).holds is holds
+
+
+def test_the_monotone_row_names_the_code_where_g_rises(targets):
+    assert sizer.monotone_row([0.05, 0.03, 0.031, 0.01], "ss ca 4", targets).where == "ss ca 4 Q code 1"
+
+
+def trim_entry(ca, aim):
+    return {"ca": ca, "aim": aim}
+
+
+def test_one_aim_per_ca_code_over_every_process_holds():
+    table = {p: [trim_entry(0, 0.017), trim_entry(1, 0.018)] for p in ("tt", "ss", "ff")}
+    assert sizer.check_aims(table) == {0: 0.017, 1: 0.018}
+
+
+@pytest.mark.parametrize("second", ["ss", "ff"])
+def test_a_trim_table_with_two_aims_for_one_ca_code_fails(second):
+    table = {p: [trim_entry(0, 0.017), trim_entry(1, 0.018)] for p in ("tt", "ss", "ff")}
+    table[second] = [trim_entry(0, 0.017), trim_entry(1, 0.0181)]
+    with pytest.raises(sizer.SizerError, match="Ca code 1 has two aims"):
+        sizer.check_aims(table)
 
 
 def test_psrr_row_holds_for_no_transfer_at_all(limits):
@@ -292,7 +386,9 @@ def test_committed_targets_read(targets):
     assert set(targets) == set(sizer.TARGET_KEYS)
     assert targets["supply.levels_v"] == [1.08, 1.2, 1.32]
     assert (targets["window.g_low"], targets["window.g_high"], targets["window.drift"]) == (0.005, 0.029, 0.012)
-    assert (targets["window.rf_step"], targets["window.rx_step"]) == (0.004, 0.03)
+    assert (targets["window.q_step"], targets["window.rx_step"]) == (0.004, 0.03)
+    assert (targets["rail.line_mv"], targets["rail.phase_margin_deg"], targets["rail.quiescent_ma"]) == (2.5, 45.0, 0.15)
+    assert (targets["budget.largest_ma"], targets["dac.lsb"]) == (2.75, 0.01)
     assert (targets["headroom.servo_v"], targets["headroom.saturation_v"]) == (0.05, 0.05)
     assert targets["ladders.switch.ron_share"] == 0.1
     assert targets["gyrator.m1_lengths_um"] == [0.13, 0.18, 0.26, 0.5]
@@ -300,7 +396,7 @@ def test_committed_targets_read(targets):
 
 def test_committed_limits_read(limits):
     assert limits == sizer.Limits(fc_lowest_max_ghz=1.9, fc_highest_min_ghz=2.3, q_min=10.0, gain_min_db=-3.0,
-                                  gain_max_db=3.0, idd_max_ma=4.0, psrr_fc_min_db=20.0)
+                                  gain_max_db=3.0, idd_max_ma=4.0, psrr_fc_min_db=20.0, psrr_lf_min_db=20.0)
 
 
 @pytest.mark.parametrize("read", [sizer.read_targets, sizer.read_limits])
@@ -318,11 +414,29 @@ def test_a_file_that_is_not_toml_is_refused(read, content, tmp_path):
 
 @pytest.mark.parametrize("key", [
     "supply.trim_v", "temperature.levels_c", "window.g_low", "headroom.servo_v", "budget.bias_ma",
-    "rail.r_ohm", "servo.settle_hz", "gyrator.n2_v", "ladders.rf_bits", "bank.units", "search.seed",
+    "rail.decap_pf", "servo.settle_hz", "gyrator.n2_v", "ladders.rx_bits", "bank.units", "search.seed",
+    "dac.lsb", "rail.level_bits",
 ])
 def test_a_missing_target_is_refused(key, tmp_path):
     path = write(tmp_path, "bpf.targets.toml", edit_key(TARGETS_TEXT, key))
     refused(sizer.read_targets, path, f"'{key}'")
+
+
+@pytest.mark.parametrize("section, line, key", [
+    ("ladders", "rf_bits = 5", "ladders.rf_bits"),
+    ("gyrator", "coupling_pf = [0.5, 3.0]", "gyrator.coupling_pf"),
+])
+def test_a_targets_file_that_names_the_rf_ladder_is_refused(section, line, key, tmp_path):
+    text = TARGETS_TEXT.replace(f"[{section}]\n", f"[{section}]\n{line}\n", 1)
+    path = write(tmp_path, "bpf.targets.toml", text)
+
+    message = refused(sizer.read_targets, path, f"'{key}'")
+    assert "Rf ladder" in message
+
+
+def test_an_unknown_target_is_refused(tmp_path):
+    path = write(tmp_path, "bpf.targets.toml", TARGETS_TEXT.replace("[dac]\n", "[dac]\nstep = 0.01\n", 1))
+    refused(sizer.read_targets, path, "'dac.step'", "unknown")
 
 
 def test_a_missing_nested_target_is_refused(tmp_path):
@@ -344,7 +458,7 @@ def test_a_garbled_target_is_refused(key, value, tmp_path):
     refused(sizer.read_targets, path, f"'{key}'", "not a number")
 
 
-@pytest.mark.parametrize("name", ["fc_lowest", "fc_highest", "q_loaded", "gain", "idd", "psrr_fc"])
+@pytest.mark.parametrize("name", ["fc_lowest", "fc_highest", "q_loaded", "gain", "idd", "psrr_fc", "psrr_lf"])
 def test_a_limits_file_without_a_row_is_refused(name, tmp_path):
     path = write(tmp_path, "bpf.limits.toml", edit_spec(LIMITS_TEXT, name))
     refused(sizer.read_limits, path, str(path), f"'{name}'")
@@ -505,7 +619,7 @@ def construction(targets):
 def test_a_shunted_ladder_spans_its_ends_in_order(construction):
     from armgyrator import filter as tank_model
 
-    ladder = sizer.shunted(600.0, 900.0, 5, 0.3, 1.0, construction)
+    ladder = sizer.shunted(600.0, 900.0, 5, 1.0, construction)
     values = [tank_model.resistance(ladder, code, "typ", 27.0, construction.switches, "tt_27c", 1.2)
               for code in range(32)]
 
@@ -514,13 +628,13 @@ def test_a_shunted_ladder_spans_its_ends_in_order(construction):
     assert values[-1] == pytest.approx(900.0, rel=0.02)
     assert all(a < b for a, b in zip(values, values[1:]))
     assert max(b - a for a, b in zip(values, values[1:])) < 2.5 * 300.0 / 31
-    assert ladder.base[0].kind == "rsil"
+    assert all(segment.kind == "rppd" for segment in ladder.base)
 
 
 def test_each_step_switch_stays_within_its_share_of_the_branch(construction):
     from armgyrator import passives
 
-    ladder = sizer.shunted(600.0, 900.0, 5, 0.0, 1.0, construction)
+    ladder = sizer.shunted(600.0, 900.0, 5, 1.0, construction)
     for step, switch in zip(ladder.steps, ladder.switches):
         bar = passives.resistor(step.kind, step.w_um, step.l_um, "typ", 27.0).r * step.count
         on = construction.switches.on("tt_27c", 1.2, switch.w_um, switch.fingers).r_on
@@ -530,7 +644,7 @@ def test_each_step_switch_stays_within_its_share_of_the_branch(construction):
 @pytest.mark.parametrize("low, high", [(900.0, 600.0), (600.0, 600.0), (0.0, 600.0)])
 def test_a_ladder_without_a_span_is_refused(low, high, construction):
     with pytest.raises(sizer.SizerError, match="cannot be built"):
-        sizer.shunted(low, high, 5, 0.0, 1.0, construction)
+        sizer.shunted(low, high, 5, 1.0, construction)
 
 
 def test_a_long_value_becomes_equal_bars_in_series():
@@ -560,8 +674,12 @@ def test_falling_root_finds_only_a_fall_through_zero(values, found):
 def test_the_search_starts_where_the_targets_say(targets):
     vector = sizer.start_vector(targets)
     start = sizer._candidate(vector, targets)
-    assert (start.l1_um, start.l2_um, start.rsil_share, start.coupling_pf) == (0.5, 0.13, 0.5, 2.0)
+    assert (start.l1_um, start.l2_um, start.rf_ohm, start.rsil_share) == (0.5, 0.13, 500.0, 0.3)
+    assert (start.i1_a, start.i2_a) == pytest.approx((0.59e-3, 1.87e-3), rel=1e-12)
+    assert (start.level_v, start.ctat_share) == (targets["search.start.level_v"], targets["search.start.ctat_share"])
     assert start.fingers1 * targets["gyrator.finger_um"] == targets["search.start.w1_um"]
+    assert len(vector) == len(sizer.search_bounds(targets)) == sizer.VARIABLES
+    assert all(low <= value <= high for value, (low, high) in zip(vector, sizer.search_bounds(targets)))
 
 
 def test_a_start_length_off_the_list_is_refused(targets):
@@ -576,11 +694,12 @@ def test_an_infeasible_target_names_its_binding_row_and_writes_no_design(armgyra
     shutil.copytree(REPOSITORY / "tables", root / "tables")
     (root / "design").mkdir()
 
-    # 2.3 GHz raised to 4 GHz, and the smallest search, one population of eight
+    # 2.3 GHz raised to 4 GHz, and the smallest search, one population of eleven with only the start built
     limits = root / sizer.LIMITS_FILE
     text = edit_spec(LIMITS_TEXT, "fc_highest", old="min = 2.3", new="min = 4.0")
     limits.write_text(text, encoding="utf-8")
     targets = TARGETS_TEXT.replace("population = 3", "population = 1").replace("generations = 3", "generations = 0")
+    targets = targets.replace("finalists = 3", "finalists = 0")
     (root / sizer.TARGETS_FILE).write_text(targets, encoding="utf-8")
 
     done = armgyrator("size", "bpf", cwd=root)
@@ -615,8 +734,18 @@ def _garbled_targets(root):
     (root / sizer.TARGETS_FILE).write_text(edit_key(TARGETS_TEXT, "window.drift", "nan"), encoding="utf-8")
 
 
+def _rf_ladder_targets(root):
+    text = TARGETS_TEXT.replace("[ladders]\n", "[ladders]\nrf_bits = 5\n", 1)
+    (root / sizer.TARGETS_FILE).write_text(text, encoding="utf-8")
+
+
+def _no_targets(root):
+    (root / sizer.TARGETS_FILE).unlink()
+
+
 @pytest.mark.parametrize("spoil, reason", [(_no_tables, "tables"), (_other_kit_tables, "nokit 0.0"),
-                                           (_garbled_limits, "idd"), (_garbled_targets, "window.drift")])
+                                           (_garbled_limits, "idd"), (_garbled_targets, "window.drift"),
+                                           (_rf_ladder_targets, "Rf ladder"), (_no_targets, "bpf.targets.toml")])
 def test_a_bad_input_leaves_the_design_file_untouched(spoil, reason, armgyrator, tmp_path):
     root = tmp_path / "work"
     shutil.copytree(REPOSITORY / "signoff", root / "signoff")
@@ -632,3 +761,55 @@ def test_a_bad_input_leaves_the_design_file_untouched(spoil, reason, armgyrator,
     assert len(lines) == 1
     assert reason in lines[0]
     assert (root / sizer.DESIGN_FILE).read_bytes() == before
+
+
+# The search's score
+
+def scored(monkeypatch, rows):
+    def proxy(candidate, ctx):
+        if isinstance(rows, Exception):
+            raise rows
+        return rows
+
+    monkeypatch.setattr(sizer, "proxy_rows", proxy)
+    return sizer.score(None, None)
+
+
+def test_the_score_of_a_candidate_that_holds_every_row_is_its_worst_margin(monkeypatch):
+    rows = [row(0.5, name="gain_low"), row(0.2, name="q_loaded")]
+    assert scored(monkeypatch, rows) == pytest.approx(0.2)
+    assert scored(monkeypatch, rows[::-1]) == pytest.approx(0.2)
+
+
+def test_the_score_sums_each_kind_s_worst_shortfall(monkeypatch):
+    rows = [row(-0.5, name="gain_low"), row(-0.25, name="gain_low"), row(-0.2, name="q_loaded"),
+            row(3.0, name="idd")]
+    assert scored(monkeypatch, rows) == pytest.approx(-0.7)
+    assert scored(monkeypatch, rows[::-1]) == pytest.approx(-0.7)
+
+
+def test_the_score_counts_a_far_or_missing_figure_at_the_floor(monkeypatch):
+    rows = [row(-50.0, name="gain_low"), row(math.nan, name="q_loaded")]
+    assert scored(monkeypatch, rows) == pytest.approx(2 * sizer.FLOOR)
+
+
+def test_a_candidate_that_cannot_be_evaluated_scores_minus_1000(monkeypatch):
+    assert scored(monkeypatch, sizer.SizerError("no corner")) == -1e3
+
+
+def test_a_built_design_scores_like_its_proxy():
+    rows = [row(-0.5, name="gain_low"), row(-0.2, name="q_loaded"), row(1.0, name="idd")]
+    assert sizer.build_score(rows) == pytest.approx(-0.7)
+    assert sizer.build_score(rows[::-1]) == pytest.approx(-0.7)
+    assert sizer.build_score([row(0.4, name="idd"), row(0.3, name="q_loaded")]) == pytest.approx(0.3)
+
+
+def test_the_finalists_are_the_start_and_the_best_ranked_without_repeats(targets):
+    start = sizer._candidate(sizer.start_vector(targets), targets)
+    others = [sizer._candidate([v * (1 + 0.01 * k) for v in sizer.start_vector(targets)], targets)
+              for k in range(1, 6)]
+    ranked = [(others[0], 1.0), (start, 0.5), (others[1], 0.2), (others[2], 0.1), (others[3], 0.0)]
+    chosen = sizer.finalists(ranked, SimpleNamespace(targets=targets))
+
+    assert chosen == [start, others[0], others[1], others[2]]
+    assert len(chosen) == targets["search.finalists"] + 1

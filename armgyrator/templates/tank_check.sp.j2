@@ -1,5 +1,5 @@
 * Tank core of bpf at {{ corner.name }} and {{ vdd }} V; written by armgyrator size bpf --check for one run folder
-* The bias gates, the servo, the rail's source and the 50 ohm source are ideal and belong to this bench only.
+* The vddf source, the reference current of M1's load mirror, M2's sink gate, the servo and the 50 ohm source are ideal and belong to this bench only.
 .lib cornerMOSlv.lib {{ sections.mos }}
 .lib cornerRES.lib {{ sections.res }}
 .lib cornerCAP.lib {{ sections.cap }}
@@ -9,19 +9,27 @@
 x{{ name }}_{{ k }} {{ a if k == 0 else name ~ '_' ~ k }} {{ b if k == segment.count - 1 else name ~ '_' ~ (k + 1) }} 0 {{ segment.kind }} w={{ segment.w_um | um }} l={{ segment.l_um | um }} b=0
 {% endfor %}
 {% endmacro %}
-{% macro ladder(name, start, end, lad) %}
-x{{ name }}tie {{ start }} 0 0 rhigh w={{ lad.tie.w_um | um }} l={{ lad.tie.l_um | um }} b=0
+{% macro series(name, start, end, segments) %}
 {% set nodes = [start] %}
-{% for segment in lad.base %}
-{% set there = end if (loop.last and lad.across is none) else name ~ 'n' ~ loop.index %}
+{% for segment in segments %}
+{% set there = end if loop.last else name ~ 'n' ~ loop.index %}
 {{ bar(name ~ 'b' ~ loop.index0, nodes[-1], there, segment) }}
 {% set _ = nodes.append(there) %}
 {% endfor %}
-{% if lad.across is not none %}
-{{ bar(name ~ 'a', nodes[-1], end, lad.across) }}
+{% endmacro %}
+{% macro ladder(name, start, end, lad) %}
+x{{ name }}tie {{ start }} 0 0 rhigh w={{ lad.tie.w_um | um }} l={{ lad.tie.l_um | um }} b=0
+{% if lad.across is none %}
+{{ series(name, start, end, lad.base) }}
+{% else %}
+{% set top = start if not lad.base else name ~ 'top' %}
+{% if lad.base %}
+{{ series(name, start, top, lad.base) }}
+{% endif %}
+{{ bar(name ~ 'a', top, end, lad.across) }}
 {% for step in lad.steps %}
 {% set mos = lad.switches[loop.index0] %}
-{{ bar(name ~ 's' ~ loop.index0, nodes[-1], name ~ 'm' ~ loop.index0, step) }}
+{{ bar(name ~ 's' ~ loop.index0, top, name ~ 'm' ~ loop.index0, step) }}
 x{{ name }}sw{{ loop.index0 }} {{ name }}m{{ loop.index0 }} {{ name }}g{{ loop.index0 }} {{ end }} 0 sg13_lv_nmos w={{ mos.w_um | um }} l={{ mos.l_um | um }} ng={{ mos.fingers }}
 v{{ name }}g{{ loop.index0 }} {{ name }}g{{ loop.index0 }} 0 0
 {% endfor %}
@@ -31,33 +39,39 @@ v{{ name }}g{{ loop.index0 }} {{ name }}g{{ loop.index0 }} 0 0
 * Gyrator
 XM1 n2 out 0 0 sg13_lv_nmos w={{ g.m1.w_um | um }} l={{ g.m1.l_um | um }} ng={{ g.m1.fingers }}
 XM2 vddf n3 out 0 sg13_lv_nmos w={{ g.m2.w_um | um }} l={{ g.m2.l_um | um }} ng={{ g.m2.fingers }}
+{{ series('rf', 'n2', 'nfb', tank.rf) }}
+{% for k in range(tank.coupling_count) %}
+xcc{{ k }} nfb n3 cap_cmim w={{ tank.coupling.w_um | um }} l={{ tank.coupling.l_um | um }}
+{% endfor %}
 
-* Rail
+* The regulated rail at the regulator model's level, with the pass device's output resistance at RF and the low-loss decap
 vdd vdd 0 {{ vdd }}
-rrail vdd vddf {{ g.rail.r_ohm }}
-rdamp vddf decap {{ g.rail.damping_ohm }}
-cdecap decap 0 {{ g.rail.c_farad }}
+vreg reg 0 {{ rail.vddf }}
+lreg reg vddf 1
+rpass reg vddf {{ rail.r_ohm }}
+resr vddf decap {{ rail.damping_ohm }}
+cdecap decap 0 {{ rail.c_farad }}
 
-* M1's load and M2's sink; the control block sets both gates to the sizer's currents
+* M1's load mirrors a diode whose reference current the Q code scales, as the DAC does, and its gate is
+* bypassed to vddf so that it stays an AC ground at fc
 vload vddf lsource 0
 xload n2 lgate lsource lsource sg13_lv_pmos w={{ g.load.w_um | um }} l={{ g.load.l_um | um }} ng={{ g.load.fingers }}
-vlgate vddf lgate {{ guess.vsg_load }}
+xdiode lgate lgate vddf vddf sg13_lv_pmos w={{ diode.w_um | um }} l={{ diode.l_um | um }} ng={{ diode.fingers }}
+iref lgate 0 {{ reference_a }}
+{% for k in range(bypass.count) %}
+xbypass{{ k }} lgate vddf cap_cmim w={{ bypass.plate.w_um | um }} l={{ bypass.plate.l_um | um }}
+{% endfor %}
+
+* M2's sink; the control block sets its gate to the sizer's current
 vsink out ssource 0
 xsink ssource sgate 0 0 sg13_lv_nmos w={{ g.sink.w_um | um }} l={{ g.sink.l_um | um }} ng={{ g.sink.fingers }}
 vsgate sgate 0 {{ guess.vgs_sink }}
 
-* Servo holding n2, driving n3 through Rb
-bservo 0 servo i = v(n2) - {{ g.n2_v }}
+* Servo holding n2: a clamped gain behind a low-pass, driving n3 through Rb
+bservo sraw 0 v = min({{ servo.high }}, max(0, {{ guess.n3 }} + {{ servo.gain }} * (v(n2) - {{ g.n2_v }})))
+rservo sraw servo 1
 cservo servo 0 1
-rservo servo 0 1e12
 xrb servo n3 0 rhigh w={{ g.rb.w_um | um }} l={{ g.rb.l_um | um }} b=0
-
-* Rf ladder between its coupling capacitors, from n3 to n2
-{% for k in range(tank.coupling_count) %}
-xccin{{ k }} n3 rf0 cap_cmim w={{ tank.coupling.w_um | um }} l={{ tank.coupling.l_um | um }}
-xccout{{ k }} rfend n2 cap_cmim w={{ tank.coupling.w_um | um }} l={{ tank.coupling.l_um | um }}
-{% endfor %}
-{{ ladder('rf', 'rf0', 'rfend', tank.rf) }}
 
 * Source, Rx ladder and Cin
 vsource source 0 dc 0 ac 0
@@ -81,21 +95,22 @@ vcag{{ i }} cag{{ i }} 0 0
 {% endfor %}
 cload out 0 {{ load_farad }}
 
-.nodeset v(n2)={{ g.n2_v }} v(out)={{ guess.out }} v(n3)={{ guess.n3 }} v(servo)={{ guess.n3 }}
+* Each operating point after an alter starts with gmin stepping. Its first plain Newton pass meets a
+* singular matrix at lgate on some Q codes, which the run would count as a failure.
+.option noopiter
+
+.nodeset v(n2)={{ g.n2_v }} v(out)={{ guess.out }} v(n3)={{ guess.n3 }} v(servo)={{ guess.n3 }} v(sraw)={{ guess.n3 }}
 
 .control
 set numdgt = 10
 set wr_singlescale
 set wr_vecnames
 
-* Newton steps on both gates towards the sizer's branch currents
-let vsg_load = {{ guess.vsg_load }}
+* Newton steps on the sink's gate towards the sizer's current of M2
 let vgs_sink = {{ guess.vgs_sink }}
 repeat {{ bias_steps }}
 op
-let vsg_load = vsg_load + ({{ g.i1_a }} - i(vload)) / @n.xload.nsg13_lv_pmos[gm]
 let vgs_sink = vgs_sink + ({{ g.i2_a }} - i(vsink)) / @n.xsink.nsg13_lv_nmos[gm]
-alter vlgate dc = $&vsg_load
 alter vsgate dc = $&vgs_sink
 end
 op
@@ -105,11 +120,9 @@ let n2_op = v(n2)
 print i1_op i2_op n2_op
 {% for sweep in sweeps %}
 
+alter iref dc = {{ sweep.reference_a }}
 {% for level in sweep.ca %}
 alter vcag{{ loop.index0 }} dc = {{ level }}
-{% endfor %}
-{% for level in sweep.rf %}
-alter vrfg{{ loop.index0 }} dc = {{ level }}
 {% endfor %}
 {% for level in sweep.rx %}
 alter vrxg{{ loop.index0 }} dc = {{ level }}

@@ -12,10 +12,11 @@ transistors over corners (`doc/tables.rst`), the paper's equations with
 their errata (`doc/paper_comparison.rst`) and the nodal model of the
 inductor, scored against ngspice on a grid (`doc/models.rst`), are in place
 for the sizer. The sizer writes the filter's design `design/bpf.json` and
-checks it in ngspice (`doc/sizer.rst`). A long M1 and an rsil share of Rf
-cancel most of the drift of g over temperature, but the committed design does
-not yet meet its rows over supply and band. The rest of the filter and the
-LNA come next.
+checks it in ngspice (`doc/sizer.rst`). The tank runs from a regulated rail
+`vddf` whose reference sums a constant-gm and a CTAT current, and its Q is
+trimmed by a current DAC in M1's load mirror. The committed design does not
+yet meet its rows over the band. The rest of the filter and the LNA come
+next.
 `signoff/pending` lists every item that is not built or not met.
 
 ## Use
