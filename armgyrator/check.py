@@ -162,7 +162,7 @@ def _condition(ctx, design, process, temp, vdd):
     """The operating point at DAC factor 1, the corner, the rail and M1's current there."""
     rail = design.rails[(process, temp, vdd)]
     circuit = replace(design.circuit, vddf=rail.vddf, rail=regulator.rail(rail))
-    op = ctx.operating_point(circuit, process, temp, vdd)
+    op = ctx.operating_point(circuit, process, temp, vdd, nominal_vddf=design.candidate.level_v)
     return op, ctx.corner(process, temp), rail, op.gyrator.i1_a
 
 

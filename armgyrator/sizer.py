@@ -108,8 +108,8 @@ TARGET_KEYS = (
     "ladders.rx_bits", "ladders.rx_w_um", "ladders.switch.l_um", "ladders.switch.ron_share",
     "ladders.tie.w_um", "ladders.tie.l_um", "bank.units", "bank.switch_l_um", "bank.cap_q", "bank.cap_q_hz",
     "bank.hold.w_um", "bank.hold.l_um",
-    "search.seed", "search.population", "search.generations", "search.finalists", "search.start.w1_um", "search.start.w2_um",
-    "search.start.l1_um", "search.start.l2_um", "search.start.i1_ma", "search.start.i2_ma",
+    "search.seed", "search.population", "search.generations", "search.finalists", "search.start.w1_um",
+    "search.start.w2_um", "search.start.l1_um", "search.start.l2_um", "search.start.i1_ma", "search.start.i2_ma",
     "search.start.cc_pf", "search.start.rf_ohm", "search.start.rsil_share", "search.start.level_v",
     "search.start.ctat_share",
 )
@@ -354,7 +354,7 @@ class Context:
         self.corners = corners
         self.switches = switch_model
         self.evaluations = 0
-        self._reference = (None, None)
+        self._references = {}
         self._biased = {}
 
     def corner(self, process, temp_c):
@@ -363,22 +363,25 @@ class Context:
             raise SizerError(f"the tables hold no corner {name}")
         return self.corners[name]
 
-    def biased(self, circuit, process, temp_c, vdd):
-        """The gyrator with the bias's branch currents at a corner, at a DAC factor of 1."""
-        key = (circuit, process, temp_c, vdd)
+    def biased(self, circuit, process, temp_c, vdd, nominal_vddf):
+        """The gyrator with the bias's branch currents at a corner, at a DAC factor of 1.
+
+        The bias holds gm1 and gm2 at their values at tt, 27 C and 1.2 V, where the rail sits at
+        nominal_vddf, whatever vddf the circuit carries at its own corner.
+        """
+        reference_key = (circuit.m1, circuit.m2, circuit.i1_a, circuit.i2_a, nominal_vddf)
+        if reference_key not in self._references:
+            nominal = replace(circuit, vddf=nominal_vddf)
+            self._references[reference_key] = bias.reference_gm(nominal, self.corners, self.nmos, self.pmos)
+        key = (circuit, process, temp_c, vdd, nominal_vddf)
         if key not in self._biased:
-            corner = self.corner(process, temp_c)
-            reference_key = (circuit.m1, circuit.m2, circuit.i1_a, circuit.i2_a)
-            if self._reference[0] != reference_key:
-                self._reference = (reference_key, bias.reference_gm(circuit, self.corners, self.nmos, self.pmos))
-                self._biased = {}
-            self._biased[key] = bias.at_corner(circuit, self.corners, corner, vdd, self.nmos, self.pmos,
-                                               self._reference[1])
+            self._biased[key] = bias.at_corner(circuit, self.corners, self.corner(process, temp_c), vdd, self.nmos,
+                                               self.pmos, self._references[reference_key])
         return self._biased[key]
 
-    def operating_point(self, circuit, process, temp_c, vdd, factor=1.0):
+    def operating_point(self, circuit, process, temp_c, vdd, factor=1.0, *, nominal_vddf):
         """The operating point with M1's current at a DAC factor of the bias's current."""
-        biased = self.biased(circuit, process, temp_c, vdd)
+        biased = self.biased(circuit, process, temp_c, vdd, nominal_vddf)
         if factor != 1.0:
             biased = replace(biased, i1_a=biased.i1_a * factor)
         return nodal.operating_point(biased, self.corner(process, temp_c), self.nmos, self.pmos)
@@ -570,7 +573,7 @@ def proxy_rows(candidate, ctx):
         circuits = {temp: replace(circuit, vddf=supply.level(process, temp)) for temp in t["temperature.levels_c"]}
 
         def g_at(temp, frequency, factor, top):
-            op = ctx.operating_point(circuits[temp], process, temp, trim_v, factor)
+            op = ctx.operating_point(circuits[temp], process, temp, trim_v, factor, nominal_vddf=candidate.level_v)
             section = kit.PASSIVES[ctx.corner(process, temp).res]
             return loss(with_rf(op, candidate.rf_ohm, candidate.rsil_share, section, coupling), frequency) \
                 + bank_loss(frequency, top, t)
@@ -591,7 +594,7 @@ def proxy_rows(candidate, ctx):
         # Headroom at the lowest supply, where the servo has least room, with the most current of M1
         most = max((f for (p, _), f in factors.items() if p == process), default=1.0)
         for temp in t["temperature.levels_c"]:
-            op = ctx.operating_point(circuits[temp], process, temp, trim_v, most)
+            op = ctx.operating_point(circuits[temp], process, temp, trim_v, most, nominal_vddf=candidate.level_v)
             rows += headroom_rows(at_supply(op, low_v), f"{process}_{int(temp)}c {low_v:g} V", t)
             if temp != trim_c:
                 load = rail_load(op)
@@ -612,7 +615,8 @@ def proxy_rows(candidate, ctx):
     # Current at the DAC's top, which reaches a little beyond the largest trim
     top = max(factors.values(), default=bounds[1]) + t["dac.margin_lsb"] * t["dac.lsb"]
     for process, temp in (("ff", 85), ("tt", 27)):
-        op = ctx.operating_point(replace(circuit, vddf=supply.level(process, temp)), process, temp, trim_v, top)
+        op = ctx.operating_point(replace(circuit, vddf=supply.level(process, temp)), process, temp, trim_v, top,
+                                 nominal_vddf=candidate.level_v)
         idd = idd_ma(op, circuit, t, supply)
         if process == "ff":
             rows.append(idd_row(idd, f"ff_85c {trim_v:g} V, factor {top:.2f}", ctx.limits))
@@ -861,12 +865,12 @@ class Builder:
 
     def _rail(self, process, temp, vdd):
         start = replace(self.circuit, vddf=self.supply.level(process, temp))
-        op = self.ctx.operating_point(start, process, temp, vdd)
+        op = self.ctx.operating_point(start, process, temp, vdd, nominal_vddf=self.candidate.level_v)
         return self.supply.point(process, temp, vdd, *rail_load(op))
 
     def op(self, process, temp, vdd, factor):
         circuit = on_rail(self.circuit, self.rails[(process, temp, vdd)])
-        return self.ctx.operating_point(circuit, process, temp, vdd, factor)
+        return self.ctx.operating_point(circuit, process, temp, vdd, factor, nominal_vddf=self.candidate.level_v)
 
     def tank(self, bank, rx, cin):
         plate, count, _ = self.candidate.coupling()

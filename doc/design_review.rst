@@ -243,7 +243,7 @@ not built yet.
        step (``tests/test_sizer.py`` holds each just inside and just past
        its limit), run on the committed design by ``make size`` and again in
        CI by ``make check-size``. The design holds the drift (0.0107) and the
-       Q step (0.0018) and misses the Rx step (4.5%), which stands in the
+       Q step (0.0018) and misses the Rx step (8.4%), which stands in the
        pending row ``armgyrator:sizer``.
    * - R15
      - A magnitude response cannot tell a damped tank from an oscillating

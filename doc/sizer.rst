@@ -157,39 +157,39 @@ The committed design
 --------------------
 
 ``armgyrator size bpf --best --check -j 4`` wrote the committed
-``design/bpf.json`` and ``design/bpf.check.csv`` in one run of 726 s wall
-time and 18.1 core-minutes with 42 ngspice runs, 9 for the switch model and
+``design/bpf.json`` and ``design/bpf.check.csv`` in one run of 681 s wall
+time and 17.1 core-minutes with 42 ngspice runs, 9 for the switch model and
 33 for the check. The search's best candidates could not reach the trim when
 built, and the start scored best of the four finalists: M1 176 um by 0.5 um,
 M2 128 um by 0.13 um, 0.59 mA and 1.87 mA at a DAC factor of 1, Cc of three
 plates of 25.8 um, Rf of 500 ohm with 30% in rsil, and ``vddf`` at 0.93 V
 with a CTAT share of 0.42, which gives +0.33 to +0.39 mV/K in the model. The
-Q DAC has 6 bits from 0.70 of I1, and the aims of g fall from +0.0180 at Ca
+Q DAC has 6 bits from 0.71 of I1, and the aims of g fall from +0.0180 at Ca
 code 0 to +0.0152 at code 7. The worst margin of each row in that run, with
 the first sizing (the committed design before this one) beside it:
 
 ================  ==========================  ==========  ==========  =============
 row               worst at                    figure      limit       first sizing
 ================  ==========================  ==========  ==========  =============
-fc_highest        ss_85c 1.2 V                1.997 GHz   2.3 GHz     1.254 GHz
+fc_highest        ss_85c 1.2 V                1.998 GHz   2.3 GHz     1.254 GHz
 inband_2g3        ss_85c 1.2 V                -210 MHz    0           -998 MHz
-inband_1g9        ff_27c 1.2 V                +50 MHz     0           -299 MHz
+inband_1g9        ff_27c 1.2 V                +47 MHz     0           -299 MHz
 fc_lowest         ff_0c 1.2 V                 1.799 GHz   1.9 GHz     1.257 GHz
 g_low             ss_0c 1.32 V ca 6           +0.0139     +0.005      -0.059
-g_high            ff_0c 1.08 V ca 0           +0.0277     +0.029      +0.087
+g_high            tt_0c 1.08 V ca 1           +0.0284     +0.029      +0.087
 drift             ss ca 7                     0.0107      0.012       0.106
 q_step            ff ca 0                     0.0018      0.004       (Rf step 0.037)
-rx_step           ss ca 0                     4.5%        3%          6.1%
-q_loaded          ff_0c 1.08 V ca 0           9.90        10          no band
+rx_step           tt ca 1                     8.4%        3%          6.1%
+q_loaded          ff_0c 1.08 V ca 0           9.96        10          no band
 gain_low          ss_85c 1.08 V ca 7          -3.38 dB    -3 dB       no band
-headroom          ss_0c 1.08 V ca 7           1.0326 V    1.03 V      1.022 V
+headroom          ss_0c 1.08 V ca 7           1.0327 V    1.03 V      1.022 V
 idd               ff_85c 1.2 V, Q code 63     3.95 mA     4 mA        4.62 mA
 idd_largest       tt_27c 1.2 V, Q code 63     3.03 mA     2.75 mA     (3.48 mA)
 power_up_x        ff ca 3                     -0.0017     0           -0.0020
 line              ss_85c                      2.20 mV     2.5 mV      (follows vdd)
-phase_margin      ss_0c 1.32 V                52.6 deg    45 deg
+phase_margin      ss_0c 1.32 V                52.5 deg    45 deg
 dropout           tt_85c 1.08 V               32 mV       0
-psrr_fc           ff_85c 1.2 V ca 7           41.1 dB     20 dB       -0.8 dB
+psrr_fc           ff_85c 1.2 V ca 7           41.2 dB     20 dB       -0.8 dB
 psrr_lf           tt_85c 1.2 V ca 7 1 MHz     46.9 dB     20 dB
 servo             ss_0c                       2445 Hz     2000 Hz     1642 Hz
 rail_quiescent    tt_27c 1.2 V                0.068 mA    0.15 mA
@@ -224,8 +224,8 @@ supply and sweep the eight Ca codes from 1 to 4 GHz in 301 points.
 
 In the committed ``design/bpf.check.csv``, 208 of 216 rows have g between
 +0.005 and +0.029, loaded Q of at least 10 and gain within 3 dB. The eight
-others lie at ss_85c, ss_27c and tt_85c on Ca code 7 and at ss_0c on code 0,
-with g up to +0.0351 and gain down to -3.03 dB at ss_85c 1.08 V. Loaded Q
+others lie at tt_0c on Ca code 0 and at tt_85c, ss_27c and ss_85c on code 7,
+with g up to +0.0349 and gain down to -3.01 dB at ss_85c 1.08 V. Loaded Q
 is at least 11.9 everywhere. g falls with the Q code at every process and Ca
 code in the trim decks. fc at 1.2 V runs from 1.45 to 2.07 GHz at ss and from
 1.82 to 2.46 GHz at ff, so 1.9 GHz is covered at ff but 2.3 GHz is not
@@ -238,33 +238,34 @@ holds its Q codes on the regulated rail.
 ===========  =====================  =====================  =====================  =====================
 corner       first sizing, 1.08 V   first sizing, 1.32 V   this design, 1.08 V    this design, 1.32 V
 ===========  =====================  =====================  =====================  =====================
-tt_0c        +0.011 to +0.021       -0.036 to -0.014       +0.018 to +0.029       +0.016 to +0.029
-tt_27c       +0.017 to +0.028       -0.031 to -0.012       +0.019 to +0.027       +0.017 to +0.026
-tt_85c       +0.037 to +0.058       -0.019 to -0.005       +0.020 to +0.029       +0.018 to +0.027
+tt_0c        +0.011 to +0.021       -0.036 to -0.014       +0.018 to +0.030       +0.016 to +0.030
+tt_27c       +0.017 to +0.028       -0.031 to -0.012       +0.019 to +0.028       +0.017 to +0.027
+tt_85c       +0.037 to +0.058       -0.019 to -0.005       +0.020 to +0.029       +0.018 to +0.026
 ss_0c        -0.016 to -0.003       -0.064 to -0.033       +0.019 to +0.029       +0.016 to +0.029
-ss_27c       -0.010 to +0.003       -0.057 to -0.031       +0.020 to +0.030       +0.018 to +0.027
+ss_27c       -0.010 to +0.003       -0.057 to -0.031       +0.020 to +0.030       +0.017 to +0.027
 ss_85c       +0.009 to +0.030       -0.040 to -0.024       +0.021 to +0.035       +0.018 to +0.032
-ff_0c        +0.013 to +0.032       -0.039 to -0.007       +0.017 to +0.029       +0.015 to +0.029
+ff_0c        +0.013 to +0.032       -0.039 to -0.007       +0.017 to +0.028       +0.015 to +0.028
 ff_27c       +0.021 to +0.040       -0.033 to -0.004       +0.018 to +0.026       +0.016 to +0.026
-ff_85c       +0.049 to +0.073       -0.014 to +0.004       +0.021 to +0.024       +0.020 to +0.023
+ff_85c       +0.049 to +0.073       -0.014 to +0.004       +0.020 to +0.024       +0.018 to +0.023
 ===========  =====================  =====================  =====================  =====================
 
-From 1.08 V to 1.32 V g now moves by at most 0.003, against 0.035 to 0.07
-before. The model's error in this check is small in the drift and steady in
+From 1.08 V to 1.32 V g now moves by at most 0.0033 at one corner and Ca
+code, against 0.031 to 0.084 before. The model's error in this check is small in the drift and steady in
 the level. g in ngspice lies above the model by +0.0093 on average, +0.0097
 in the median and +0.0117 at most over the 216 rows. The drift of g over
 temperature and supply for each process and Ca code is at most 0.0107 in the
-model and 0.0103 in ngspice, and the two differ by at most 0.0013. The check
+model and 0.0103 in ngspice, and the two differ by at most 0.0012. The check
 trims in ngspice, so the offset in level does not reach the held rows, while
-the drift, which the model has to predict, is within 0.0013. The figures come
+the drift, which the model has to predict, is within 0.0012. The figures come
 from ``.venv/bin/python doc/studies/check_summary.py design/bpf.check.csv``
 on this file and on the first sizing's file.
 
 Attempts
 --------
 
-Five runs of ``armgyrator size bpf --best --check`` on the same models came
-before the committed one. None of their files is kept.
+Six runs of ``armgyrator size bpf --best --check`` on the same models came
+before the committed one. Only the sixth's files were committed, and the
+committed run replaced them.
 
 1. The study's point with Cc of 1 pF, ``vddf`` at 0.95 V and a CTAT share of
    0.5 as the start, 99 candidates scored by their worst margin, and the
@@ -288,7 +289,13 @@ before the committed one. None of their files is kept.
    and moved the three sweeps compared by less than one part in 10^7, and the
    Rx ladder at 6 bits. The check held 208 of 216 rows, but the Rx steps grew
    to 11% at ff and Ca code 0 against 4.5% with 5 bits, which was not looked
-   into further. The committed run went back to 5 bits.
+   into further. The next run went back to 5 bits.
+6. The targets of the committed run. Its check held 208 of 216 rows with Rx
+   steps of 4.5%, but CI's ``make check-size`` could not reproduce its check,
+   because the bias's reference of gm was cached by the devices and currents
+   alone and took the ``vddf`` of whichever corner's thread reached it first.
+   The reference is now taken at the nominal rail. With it the Rx ladder came
+   out with steps of up to 8.4%.
 
 The top of the band and the DAC's current at tt are the rows that these
 attempts could not move together. Cc of 3 pF lets the current cancel the loss
@@ -313,15 +320,29 @@ of the gyrator alone at the three frequencies of the search, 24 runs a
 candidate. It then runs the sizer with its check. Both searches run to their
 end, so both counts are measured. It is a benchmark and gates nothing.
 
-BENCHMARK_TABLE
+=======================================  ============  =========  ============
+run (make bench-sizer)                   ngspice runs  wall time  core-minutes
+=======================================  ============  =========  ============
+ngspice in the loop, 132 candidates      3168          210 s      8.94
+sizer and its check, every corner        42            733 s      18.40
+=======================================  ============  =========  ============
+
+The search in the loop made 75.4 times the sizer's runs, yet it took less
+time, because each of its runs is the gyrator alone at one frequency while
+the sizer's 33 check decks sweep the whole tank over up to 512 codes. It
+covered tt at 27 C and 1.2 V only, where the sizer covers every process,
+temperature and supply and builds four designs in full. The core-minutes
+count this process and its ngspice runs, as the command line reports them.
+The run came before the fix of the bias's reference in attempt 6 below, which
+changes no count.
 
 Not done
 --------
 
 The top of the band at ss (2.0 GHz against 2.3 GHz), the largest Q code's
-current at tt (3.03 mA against 2.75 mA), the Rx step (4.5% against 3%), the
+current at tt (3.03 mA against 2.75 mA), the Rx step (8.4% against 3%), the
 loaded Q and gain at a few corners in the model, the headroom at ss_0c by
-2.6 mV, and the power-up x at ff and Ca code 3 are open. In ngspice eight of
+2.7 mV, and the power-up x at ff and Ca code 3 are open. In ngspice eight of
 216 rows lie outside the window by up to 0.006 in g. Each is part of
 armgyrator:sizer on ``signoff/pending``. The third knob that follows the Ca
 code is not built, and neither are the regulator and the reference as cells

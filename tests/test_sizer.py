@@ -813,3 +813,30 @@ def test_the_finalists_are_the_start_and_the_best_ranked_without_repeats(targets
 
     assert chosen == [start, others[0], others[1], others[2]]
     assert len(chosen) == targets["search.finalists"] + 1
+
+
+# The bias's reference
+
+@pytest.fixture(scope="module")
+def kit_context(targets, limits):
+    from armgyrator import tables
+
+    corners = {c.name: c for c in tables.corners(REPOSITORY)}
+    return lambda: sizer.Context(targets, limits, tables.load("sg13_lv_nmos", REPOSITORY),
+                                 tables.load("sg13_lv_pmos", REPOSITORY), corners, None)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_the_bias_does_not_depend_on_which_corner_came_first(order, kit_context, targets):
+    # The check's threads reach the bias in any order, so its gm must come from the nominal rail alone
+    from dataclasses import replace
+
+    circuit = sizer.gyrator(sizer._candidate(sizer.start_vector(targets), targets), targets)
+    cases = {"tt": (replace(circuit, vddf=0.925), 27), "ss": (replace(circuit, vddf=0.95), 0)}
+    ctx = kit_context()
+    found = {process: ctx.biased(cases[process][0], process, cases[process][1], 1.2, 0.93) for process in order}
+    fresh = {process: kit_context().biased(cases[process][0], process, cases[process][1], 1.2, 0.93)
+             for process in ("tt", "ss")}
+
+    assert found == fresh
+    assert found["tt"].i1_a != found["ss"].i1_a

@@ -90,7 +90,7 @@ def in_the_loop():
 shutil.rmtree(FOLDER, ignore_errors=True)
 loop_runs, candidates, loop_wall, loop_core = in_the_loop()
 print(f"ngspice in the loop: {loop_runs} ngspice runs for {candidates} candidates at tt 27 C, {loop_wall:.0f} s wall, "
-      f"{loop_core:.2f} core-minutes of ngspice", flush=True)
+      f"{loop_core:.2f} core-minutes", flush=True)
 runs, wall, core = sized()
-print(f"sizer with its check: {runs} ngspice runs, {wall:.0f} s wall, {core:.2f} core-minutes of ngspice")
+print(f"sizer with its check: {runs} ngspice runs, {wall:.0f} s wall, {core:.2f} core-minutes")
 print(f"ratio of runs: {loop_runs / runs:.1f}")
