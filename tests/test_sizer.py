@@ -840,3 +840,13 @@ def test_the_bias_does_not_depend_on_which_corner_came_first(order, kit_context,
 
     assert found == fresh
     assert found["tt"].i1_a != found["ss"].i1_a
+
+
+# The committed design
+
+def test_g_falls_with_the_q_code_at_every_process_and_ca_code_of_the_committed_design():
+    import json
+
+    document = json.loads((REPOSITORY / sizer.DESIGN_FILE).read_text(encoding="utf-8"))
+    assert document["worst"]["monotone"]["margin"] >= 0
+    assert "monotone" not in document["unmet"]
