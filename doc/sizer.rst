@@ -197,7 +197,9 @@ rail_quiescent    tt_27c 1.2 V                0.068 mA    0.15 mA
 
 The first sizing's idd at tt was held to 3.0 mA at its own currents, and its
 rail followed ``vdd``. The file lists the eight unmet rows of the model under
-``unmet``. Rows not shown hold with more margin.
+``unmet``. The rows not shown (saturation, the DAC's reach, monotone,
+power_up_g and trim) hold. The trim row sits at zero margin where the trim
+meets its aim exactly.
 
 Check in ngspice
 ----------------

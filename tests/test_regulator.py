@@ -113,6 +113,29 @@ def test_margin_takes_the_least_of_three_crossings():
     assert crossing > 5e7
 
 
+def test_margin_takes_the_least_when_it_comes_first():
+    # A sharp notch dips |T| under 1 and back before the last crossing; the first crossing, at the
+    # notch's entry where two poles have passed, has the least margin
+    f0, quality = 1e5, 40.0
+
+    def loop(f):
+        f = np.asarray(f)
+        poles = (1 + 1j * f / 1e2) * (1 + 1j * f / 3e4) * (1 + 1j * f / 1e7) ** 2
+        return 1e4 / poles * (1 - (f / f0) ** 2 + 1j * f / (quality * f0))
+
+    dense = np.logspace(0, 11, 200001)
+    values = loop(dense)
+    crossings = np.flatnonzero(np.diff(np.sign(np.abs(values) - 1)))
+    phases = np.degrees(np.unwrap(np.angle(values)))[crossings]
+
+    found, crossing = regulator.margin(loop)
+
+    assert len(crossings) == 3
+    assert phases[0] == phases.min()
+    assert found == pytest.approx(180 + phases[0], abs=0.5)
+    assert crossing < f0
+
+
 def test_a_loop_without_a_crossing_fails():
     with pytest.raises(regulator.RegulatorError, match="no unity-gain crossing"):
         regulator.margin(two_poles(0.5, 1e4, 1e7))
