@@ -12,7 +12,7 @@ import csv
 import io
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -158,12 +158,16 @@ def best(figures, q_min, gain_min_db):
     return scores.index(max(scores))
 
 
+def _operating_point(ctx, design, process, temp, vdd, factor=1.0):
+    """The design's operating point on its rail at one condition and DAC factor."""
+    circuit = regulator.on_rail(design.circuit, design.rails[(process, temp, vdd)])
+    return ctx.operating_point(circuit, process, temp, vdd, factor, nominal_vddf=design.candidate.level_v)
+
+
 def _condition(ctx, design, process, temp, vdd):
     """The operating point at DAC factor 1, the corner, the rail and M1's current there."""
-    rail = design.rails[(process, temp, vdd)]
-    circuit = replace(design.circuit, vddf=rail.vddf, rail=regulator.rail(rail))
-    op = ctx.operating_point(circuit, process, temp, vdd, nominal_vddf=design.candidate.level_v)
-    return op, ctx.corner(process, temp), rail, op.gyrator.i1_a
+    op = _operating_point(ctx, design, process, temp, vdd)
+    return op, ctx.corner(process, temp), design.rails[(process, temp, vdd)], op.gyrator.i1_a
 
 
 def trim(ctx, design, process, folder):
@@ -209,8 +213,7 @@ def hold(ctx, design, process, temp, vdd, codes, folder):
         g, fc = signed_g(*found[f"ca{ca}open"])
         response = loaded(*found[f"ca{ca}driven"])
         try:
-            scaled = replace(op.gyrator, i1_a=i1_a * dac.factor(q))
-            here = nodal.operating_point(scaled, corner, ctx.nmos, ctx.pmos)
+            here = _operating_point(ctx, design, process, temp, vdd, dac.factor(q))
             model = tank_model.figures(tank, here, corner, tank_model.Codes(ca, rx), ctx.switches).g
         except (tank_model.FilterError, nodal.NodalError):
             model = math.nan

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from . import kit, nodal, passives
+from . import design, kit, nodal, passives
 
 GROUND = nodal.GROUND
 SOURCE_OHM = 50.0
@@ -114,6 +114,33 @@ class Figures:
         return 20 * math.log10(self.x / total) if total > 0 and self.x > 0 else -math.inf
 
 
+# Bars shorter than SHORTEST_BAR_UM get a wider bar, up to the generator's widest
+SHORTEST_BAR_UM = 2.0
+LEAST_BAR_UM = design.LIMITS["rppd"]["l_um"][0]
+LONGEST_BAR_UM = design.LIMITS["rppd"]["l_um"][1]
+WIDEST_BAR_UM = design.LIMITS["rppd"]["w_um"][1]
+
+
+def bar(kind, ohm, w_um=None):
+    """Bars of about ohm at typ and 27 C: the width widened for short values, and equal bars in series for
+    values longer than the generator's longest bar."""
+    if ohm <= 0:
+        raise FilterError(f"a {kind} bar of {ohm:.3g} ohm cannot be drawn")
+    width = w_um or 1.0
+    for _ in range(8):
+        length = passives.length_for(kind, width, ohm)
+        if length >= SHORTEST_BAR_UM or width >= WIDEST_BAR_UM:
+            break
+        width = min(WIDEST_BAR_UM, design.to_grid(width * 2))
+    if length < LEAST_BAR_UM:
+        raise FilterError(f"a {kind} bar of {ohm:.3g} ohm would be {length:.3g} um long at {width:g} um wide, "
+                          f"shorter than {LEAST_BAR_UM:g} um")
+    count = math.ceil(length / LONGEST_BAR_UM)
+    if count > 1:
+        length = passives.length_for(kind, width, ohm / count)
+    return Segment(kind, width, design.to_grid(length), count)
+
+
 def _resistor(segment, section, temp):
     one = passives.resistor(segment.kind, segment.w_um, segment.l_um, section, temp)
     n = segment.count
@@ -165,24 +192,20 @@ def _ladder(net, name, ladder, code, start, end, section, temp, switch_model, co
     tie = passives.resistor("rhigh", ladder.tie.w_um, ladder.tie.l_um, section, temp)
     net.conductance(start, GROUND, 1 / tie.r)
     net.capacitance(start, GROUND, tie.c_end)
-    bar = lambda a, b, resistor: _bar(net, a, b, resistor)
 
     # Base in series
     if ladder.across is None:
         _series(net, name, ladder.base, start, end, section, temp)
         return
-    here = start
-    for index, segment in enumerate(ladder.base):
-        there = net.node(f"{name}.{index + 1}")
-        bar(here, there, _resistor(segment, section, temp))
-        here = there
+    here = net.node(f"{name}.{len(ladder.base)}") if ladder.base else start
+    _series(net, name, ladder.base, start, here, section, temp)
 
     # Shunted segment and its switched steps
-    bar(here, end, _resistor(ladder.across, section, temp))
+    _bar(net, here, end, _resistor(ladder.across, section, temp))
     for index, (resistor, on, state) in enumerate(_branches(ladder, code, section, temp, switch_model, corner,
                                                            vdd)):
         middle = net.node(f"{name}.step{index}")
-        bar(here, middle, resistor)
+        _bar(net, here, middle, resistor)
         if on:
             net.conductance(middle, end, 1 / state.r_on)
         for node in (middle, end):

@@ -91,6 +91,15 @@ class Gyrator:
         return self.vdd - self.rail.r_ohm * (self.i1_a + self.i2_a)
 
 
+# Saturation voltage taken near and below threshold, about 4 kT/q
+WEAK_SATURATION_V = 0.1
+
+
+def saturation_v(device):
+    """The VDS a device needs to stay saturated: its overdrive, or WEAK_SATURATION_V near threshold."""
+    return max(device.vgs - device.vth, WEAK_SATURATION_V)
+
+
 @dataclass(frozen=True)
 class SmallSignal:
     """One transistor's small-signal values, magnitudes for the pmos."""
@@ -301,15 +310,18 @@ class Load:
     g_siemens: float
 
 
-def solve(net, omega, currents=None, supply=0.0):
-    """Node voltages with vdd held at supply and the given currents {node: amperes} injected."""
-    nodes = [name for name in net.nodes if name != SUPPLY]
+def solve(net, omega, currents=None, supply=0.0, held=None):
+    """Node voltages with vdd held at supply, the nodes of held {node: volts} held too, and the given
+    currents {node: amperes} injected."""
+    fixed = {SUPPLY: supply, **(held or {})}
+    nodes = [name for name in net.nodes if name not in fixed]
     rows = [net.index[name] for name in nodes]
     y = net.matrix(omega)
     a = y[np.ix_(rows, rows)]
     rhs = np.zeros(len(nodes), dtype=complex)
-    if supply:
-        rhs -= supply * y[rows, net.index[SUPPLY]]
+    for name, volts in fixed.items():
+        if volts:
+            rhs -= volts * y[rows, net.index[name]]
     for node, current in (currents or {}).items():
         rhs[nodes.index(node)] += current
     try:

@@ -17,7 +17,7 @@ from scipy.optimize import brentq
 
 from . import design as drawing, kit, nodal, passives, spice
 from . import tables as device_tables
-from .filter import Segment
+from .filter import FilterError, Segment, bar
 from .netlist import environment
 
 NMOS = "sg13_lv_nmos"
@@ -43,7 +43,6 @@ CTAT_BAR = Segment("rppd", BAR_W_UM, 88.0, 2)
 
 # The summed current at tt, 27 C that the sum bar is drawn for
 SUM_CURRENT_A = 10e-6
-LONGEST_BAR_UM = drawing.LIMITS["rppd"]["l_um"][1]
 OUTPUT_FINGER_UM = FINGER_UM
 
 VDD = 1.2
@@ -204,14 +203,10 @@ def bar_ohm(segment, corner):
 
 def _bar(ohm):
     """Equal rppd bars in series of BAR_W_UM that come to ohm at typ, 27 C."""
-    length = passives.length_for("rppd", BAR_W_UM, ohm)
-    count = max(1, math.ceil(length / LONGEST_BAR_UM))
-    if count > 1:
-        length = passives.length_for("rppd", BAR_W_UM, ohm / count)
-    length = drawing.to_grid(length)
-    if length < drawing.LIMITS["rppd"]["l_um"][0]:
-        raise ReferenceError(f"a sum bar of {ohm:.4g} ohm is shorter than the kit's shortest rppd")
-    return Segment("rppd", BAR_W_UM, length, count)
+    try:
+        return bar("rppd", ohm, BAR_W_UM)
+    except FilterError as err:
+        raise ReferenceError(str(err)) from None
 
 
 # Table lookups
@@ -460,15 +455,15 @@ def document(reference):
     def mos(device):
         return None if device is None else {"w_um": device.w_um, "l_um": device.l_um, "fingers": device.fingers}
 
-    def bar(segment):
+    def drawn(segment):
         return {"kind": segment.kind, "w_um": segment.w_um, "l_um": segment.l_um, "count": segment.count}
 
     return {
         "level_v": round(reference.level_v, 6), "ctat_share": round(reference.ctat_share, 6),
         "ptat_unit": mos(reference.ptat_unit), "ptat_wide": mos(reference.ptat_wide),
-        "ptat_bar": bar(reference.ptat_bar), "ctat": mos(reference.ctat), "follower": mos(reference.follower),
-        "ctat_bar": bar(reference.ctat_bar), "mirror": mos(reference.mirror),
-        "ptat_out": mos(reference.ptat_out), "ctat_out": mos(reference.ctat_out), "sum_bar": bar(reference.sum_bar),
+        "ptat_bar": drawn(reference.ptat_bar), "ctat": mos(reference.ctat), "follower": mos(reference.follower),
+        "ctat_bar": drawn(reference.ctat_bar), "mirror": mos(reference.mirror),
+        "ptat_out": mos(reference.ptat_out), "ctat_out": mos(reference.ctat_out), "sum_bar": drawn(reference.sum_bar),
     }
 
 

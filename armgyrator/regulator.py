@@ -10,7 +10,7 @@ nodal network.
 
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 
 import numpy as np
@@ -19,9 +19,6 @@ from scipy.optimize import brentq
 from . import nodal
 from .nodal import GROUND, SUPPLY
 from .tables import FINGER_UM, TableError
-
-# Saturation voltage taken near and below threshold, about 4 kT/q
-SATURATION_FLOOR_V = 0.1
 
 # The loop is swept from 1 Hz to 100 GHz, 40 points a decade
 SWEEP_HZ = np.logspace(0, 11, 441)
@@ -42,9 +39,9 @@ def _finite(value):
 class Regulator:
     """Sizes of the regulator; pair, mirror and tail are each one device of the OTA.
 
-    bias_a is the branch that sets the tail current. With ratio below 1 the
-    OTA senses vddf through a divider of divider_ohm in all, and vref is then
-    the divided level; ratio 1 senses vddf itself and has no divider.
+    bias_a is the branch that sets the tail current. The OTA senses vddf through
+    a divider of divider_ohm in all that gives ratio of vddf, and vref is the
+    divided level.
     """
     pass_device: nodal.Mos
     pair: nodal.Mos
@@ -54,22 +51,19 @@ class Regulator:
     bias_a: float
     gate_farad: float
     decap_farad: float
-    esr_ohm: float = 0.3
-    ratio: float = 1.0
-    divider_ohm: float = 0.0
+    esr_ohm: float
+    ratio: float
+    divider_ohm: float
 
     def __post_init__(self):
-        for name in ("tail_a", "gate_farad", "decap_farad", "esr_ohm"):
+        for name in ("tail_a", "gate_farad", "decap_farad", "esr_ohm", "divider_ohm"):
             value = getattr(self, name)
             if not _finite(value) or value <= 0:
                 raise RegulatorError(f"the regulator's {name} must be a positive number, not {value!r}")
         if not _finite(self.bias_a) or self.bias_a < 0:
             raise RegulatorError(f"the regulator's bias_a must be a number of at least 0, not {self.bias_a!r}")
-        if not _finite(self.ratio) or not 0 < self.ratio <= 1:
-            raise RegulatorError(f"the regulator's ratio must lie above 0 and at most 1, not {self.ratio!r}")
-        if not _finite(self.divider_ohm) or (self.divider_ohm <= 0 if self.ratio < 1 else self.divider_ohm != 0):
-            raise RegulatorError(f"the regulator's divider_ohm must be positive with a ratio below 1 and 0 "
-                                 f"without a divider, not {self.divider_ohm!r} at ratio {self.ratio!r}")
+        if not _finite(self.ratio) or not 0 < self.ratio < 1:
+            raise RegulatorError(f"the regulator's ratio must lie between 0 and 1, not {self.ratio!r}")
         for name in ("pass_device", "pair", "mirror", "tail"):
             mos = getattr(self, name)
             if not isinstance(mos, nodal.Mos):
@@ -78,12 +72,9 @@ class Regulator:
                 raise RegulatorError(f"the regulator's {name}: W = {mos.w_um:g} um is not {mos.fingers} "
                                      f"fingers of {FINGER_UM:g} um")
 
-    @property
-    def divided(self):
-        return self.ratio < 1
-
-    def divider_a(self, vddf):
-        return vddf / self.divider_ohm if self.divided else 0.0
+    def quiescent_a(self, vddf):
+        """The OTA's tail and bias and the divider's current at a level of vddf."""
+        return self.tail_a + self.bias_a + vddf / self.divider_ohm
 
 
 # The OTA's NMOS pair cannot sit at 0.95 V under a PMOS mirror on 1.08 V, so the
@@ -148,10 +139,9 @@ class Circuit:
         """The network with vdd as a node; open, the feedback gate is the driven node fb."""
         r = self.regulator
         nodes = ["vddf", "gate", "esr", "mirror", "tail", SUPPLY]
-        sensed = "tap" if r.divided else "vddf"
-        feedback = sensed if closed else "fb"
+        feedback = "tap" if closed else "fb"
         net = nodal.Network(nodes)
-        net.node(sensed)
+        net.node("tap")
         if not closed:
             net.node("fb")
         net.transistor("vddf", "gate", SUPPLY, SUPPLY, self.pass_device, "pass.gate")
@@ -165,14 +155,13 @@ class Circuit:
         net.capacitance("esr", GROUND, r.decap_farad)
         if loaded:
             net.conductance("vddf", GROUND, self.load_siemens)
-        if r.divided:
-            net.conductance("vddf", "tap", 1 / ((1 - r.ratio) * r.divider_ohm))
-            net.conductance("tap", GROUND, 1 / (r.ratio * r.divider_ohm))
+        net.conductance("vddf", "tap", 1 / ((1 - r.ratio) * r.divider_ohm))
+        net.conductance("tap", GROUND, 1 / (r.ratio * r.divider_ohm))
 
         # The broken loop keeps the feedback gate's load on the sensed node
         if not closed:
             gate = self.feedback_input
-            net.capacitance(sensed, GROUND, gate.cgs + gate.cgd + gate.cgb)
+            net.capacitance("tap", GROUND, gate.cgs + gate.cgd + gate.cgb)
         return net
 
     @cached_property
@@ -190,7 +179,7 @@ class Circuit:
     def loop_gain(self, frequency_hz):
         """T(jw), broken at the feedback gate, positive at DC for negative feedback."""
         voltages = _solve(self._open, frequency_hz, {SUPPLY: 0.0, "fb": 1.0})
-        return -voltages["tap" if self.regulator.divided else "vddf"]
+        return -voltages["tap"]
 
     def ota_gain(self):
         """The OTA's DC gain from the feedback gate to the pass gate."""
@@ -206,25 +195,22 @@ class Circuit:
 
 
 def _solve(net, frequency_hz, held, currents=None):
-    """Node voltages at one frequency or an array of them, with the held nodes at their values
-    and currents {node: A} injected; a scalar frequency gives complex scalars."""
+    """Node voltages at one frequency or an array of them, with the held nodes at their values and
+    currents {node: A} injected; a scalar frequency gives complex scalars."""
+    others = {name: volts for name, volts in held.items() if name != SUPPLY}
+
+    def at(frequency):
+        try:
+            return nodal.solve(net, 2 * math.pi * frequency, currents, held.get(SUPPLY, 0.0), others)
+        except nodal.NodalError:
+            raise RegulatorError(f"the regulator's network is singular at {frequency:.4g} Hz") from None
+
+    if np.ndim(frequency_hz) == 0:
+        return {name: complex(value) for name, value in at(float(frequency_hz)).items()}
     frequencies = np.asarray(frequency_hz, dtype=float)
-    omega = 2 * np.pi * frequencies.reshape(-1)
-    free = [name for name in net.nodes if name not in held]
-    rows = [net.index[name] for name in free]
-    y = net.g[None, :, :] + 1j * omega[:, None, None] * net.c[None, :, :]
-    rhs = np.zeros((len(omega), len(free)), dtype=complex)
-    for name, value in held.items():
-        rhs -= value * y[:, rows, net.index[name]]
-    for name, current in (currents or {}).items():
-        rhs[:, free.index(name)] += current
-    try:
-        solution = np.linalg.solve(y[:, rows][:, :, rows], rhs[:, :, None])[:, :, 0]
-    except np.linalg.LinAlgError:
-        raise RegulatorError("the regulator's network is singular on the frequencies asked") from None
-    shape = frequencies.shape
-    return {name: complex(solution[0, k]) if not shape else solution[:, k].reshape(shape)
-            for k, name in enumerate(free)}
+    solutions = [at(frequency) for frequency in frequencies.reshape(-1)]
+    return {name: np.array([found[name] for found in solutions]).reshape(frequencies.shape)
+            for name in solutions[0]}
 
 
 # Phase margin
@@ -290,10 +276,6 @@ class RailPoint:
     quiescent_a: float
 
 
-def _saturation(device):
-    return max(device.vgs - device.vth, SATURATION_FLOOR_V)
-
-
 def _device(table, corner, mos, current, vds, vsb, label):
     try:
         looked_up = table.at_density(corner, l_um=mos.l_um, id_per_um=current / mos.w_um, vds=vds, vsb=vsb,
@@ -345,7 +327,7 @@ def point(regulator, nmos, pmos, corner_name, vdd, vref, load_a, load_siemens):
     vddf = vref / r.ratio
     tail_v = min(max(vref - 0.5, 0.0), 0.6)
     for _ in range(ITERATIONS):
-        current = load_a + load_siemens * (vddf - vref / r.ratio) + r.divider_a(vddf)
+        current = load_a + load_siemens * (vddf - vref / r.ratio) + vddf / r.divider_ohm
         if current <= 0:
             raise RegulatorError(f"the pass device carries no current at vddf = {vddf:.4f} V")
         pass_device = _device(pmos, corner_name, r.pass_device, current, vdd - vddf, 0.0, "pass device")
@@ -371,15 +353,15 @@ def point(regulator, nmos, pmos, corner_name, vdd, vref, load_a, load_siemens):
     if loop_gain <= 0:
         raise RegulatorError(f"the loop's DC gain is {loop_gain:.3g} at {corner_name}, not negative feedback")
     phase_margin, unity = margin(circuit.loop_gain)
-    lowest = max(tail_v, _saturation(tail)) + _saturation(reference)
+    lowest = max(tail_v, nodal.saturation_v(tail)) + nodal.saturation_v(reference)
     return RailPoint(
         regulator=r, corner=corner_name, vdd=vdd, vref=vref, load_a=load_a, load_siemens=load_siemens,
         vddf=vddf, pass_gate_v=gate_v, tail_v=tail_v, circuit=circuit, ota_gain=gain, loop_gain=loop_gain,
         line=circuit.supply_transfer(0.0).real,
-        dropout_v=vdd - vddf - _saturation(pass_device),
+        dropout_v=vdd - vddf - nodal.saturation_v(pass_device),
         gate_v=gate_v - lowest,
         phase_margin_deg=phase_margin, unity_hz=unity,
-        quiescent_a=r.tail_a + r.bias_a + r.divider_a(vddf),
+        quiescent_a=r.quiescent_a(vddf),
     )
 
 
@@ -392,6 +374,11 @@ def rail(rail_point):
     """The rail at RF for the tank's nodal model: the pass device's output resistance and the decap."""
     r = rail_point.regulator
     return nodal.Rail(r_ohm=1 / rail_point.circuit.pass_device.gds, c_farad=r.decap_farad, damping_ohm=r.esr_ohm)
+
+
+def on_rail(circuit, rail_point):
+    """A gyrator on the regulated rail at one condition: its level and its impedance at RF."""
+    return replace(circuit, vddf=rail_point.vddf, rail=rail(rail_point))
 
 
 def line_mv(regulator, nmos, pmos, corner_name, vref, load_a, load_siemens, low=1.08, high=1.32):

@@ -7,6 +7,7 @@ trim table, the Q DAC, the Rx ladder and one aim per Ca code) and every row is
 evaluated at every corner, temperature, supply and Ca code with the codes held.
 """
 
+import functools
 import json
 import math
 import time
@@ -19,6 +20,7 @@ from scipy.optimize import brentq, differential_evolution
 
 from . import (__version__, bias, check, design, filter as tank_model, kit, nodal, passives, reference, regulator,
                spice, switches, tables)
+from .filter import bar
 from .netlist import write_atomic
 
 TARGETS_FILE = Path("design") / "bpf.targets.toml"
@@ -27,9 +29,6 @@ DESIGN_FILE = Path("design") / "bpf.json"
 GENERATOR = "armgyrator size bpf"
 PROCESSES = ("tt", "ss", "ff")
 SWITCH_JOBS = 3
-
-# Saturation voltage taken near and below threshold, about 4 kT/q
-WEAK_SATURATION_V = 0.1
 
 
 class SizerError(Exception):
@@ -198,8 +197,8 @@ def worst_by_name(rows):
 def headroom_rows(op, where, targets):
     """The servo must reach n3, and M2 and M1's load must stay saturated below vddf."""
     vdd = op.gyrator.vdd
-    m2_sat = max(op.m2.vgs - op.m2.vth, WEAK_SATURATION_V) + targets["headroom.saturation_v"]
-    load_sat = max(op.load.vgs - op.load.vth, WEAK_SATURATION_V) + targets["headroom.saturation_v"]
+    m2_sat = nodal.saturation_v(op.m2) + targets["headroom.saturation_v"]
+    load_sat = nodal.saturation_v(op.load) + targets["headroom.saturation_v"]
     return [
         Row("headroom", where, op.n3, vdd - targets["headroom.servo_v"], "max", 0.1),
         Row("saturation_m2", where, op.vddf - op.out, m2_sat, "min", 0.1),
@@ -446,51 +445,17 @@ class Supply:
         return regulator.line_mv(self.regulator, self.ctx.nmos, self.ctx.pmos, self.ctx.corner(process, temp_c).name,
                                  self.vref(process, temp_c), load_a, load_siemens, min(levels), max(levels))
 
+    @functools.cached_property
     def quiescent_a(self):
         """The reference, the OTA and its bias, and the divider at tt, 27 C."""
         found = reference.currents(self.reference, self.ctx, self.ctx.corner("tt", 27))
-        r = self.regulator
-        return found.quiescent_a + r.tail_a + r.bias_a + r.divider_a(self.level("tt", 27))
+        return found.quiescent_a + self.regulator.quiescent_a(self.level("tt", 27))
 
 
 def rail_load(op):
     """The gyrator's current from vddf and its conductance there: M2's drain and M1's load, whose gate
     follows vddf."""
     return op.gyrator.i1_a + op.gyrator.i2_a, op.m2.gds + op.load.gds
-
-
-def on_rail(circuit, point):
-    """The gyrator on the regulated rail at one condition: its level and its impedance at RF."""
-    return replace(circuit, vddf=point.vddf, rail=regulator.rail(point))
-
-
-# Bars of a given resistance
-
-# Bars shorter than SHORTEST_BAR_UM get a wider bar, up to the generator's widest
-SHORTEST_BAR_UM = 2.0
-LEAST_BAR_UM = design.LIMITS["rppd"]["l_um"][0]
-LONGEST_BAR_UM = design.LIMITS["rppd"]["l_um"][1]
-WIDEST_BAR_UM = design.LIMITS["rppd"]["w_um"][1]
-
-
-def bar(kind, ohm, w_um=None):
-    """Bars of about ohm at typ and 27 C: the width widened for short values, and equal bars in series for
-    values longer than the generator's longest bar."""
-    if ohm <= 0:
-        raise SizerError(f"a {kind} bar of {ohm:.3g} ohm cannot be drawn")
-    width = w_um or 1.0
-    for _ in range(8):
-        length = passives.length_for(kind, width, ohm)
-        if length >= SHORTEST_BAR_UM or width >= WIDEST_BAR_UM:
-            break
-        width = min(WIDEST_BAR_UM, design.to_grid(width * 2))
-    if length < LEAST_BAR_UM:
-        raise SizerError(f"a {kind} bar of {ohm:.3g} ohm would be {length:.3g} um long at {width:g} um wide, "
-                         f"shorter than {LEAST_BAR_UM:g} um")
-    count = math.ceil(length / LONGEST_BAR_UM)
-    if count > 1:
-        length = passives.length_for(kind, width, ohm / count)
-    return tank_model.Segment(kind, width, design.to_grid(length), count)
 
 
 def rf_segments(ohm, share, targets):
@@ -520,20 +485,37 @@ def loss(op, frequency_hz):
     return 1 / quality
 
 
+# Failures of the model that a scan counts as no value at that point
+UNREADABLE = (nodal.NodalError, tables.TableError, tank_model.FilterError)
+
+
+def _scan(function, low, high, points):
+    """function on a geometric grid from low to high, NaN where the model cannot give it."""
+    grid = np.geomspace(low, high, points)
+    values = []
+    for x in grid:
+        try:
+            values.append(function(x))
+        except UNREADABLE:
+            values.append(math.nan)
+    return grid, values
+
+
+def _first_fall(function, grid, values, level, xtol):
+    """The first point of the scan where function falls through level, or None."""
+    for k in range(len(grid) - 1):
+        if math.isfinite(values[k]) and math.isfinite(values[k + 1]) and values[k] > level >= values[k + 1]:
+            return brentq(lambda x: function(x) - level, grid[k], grid[k + 1], xtol=xtol)
+    return None
+
+
 def falling_factor(function, target, low, high, points=7):
     """The DAC factor where function falls through target, else the end of the range nearest it: (factor,
     value there). More of M1's current cancels more loss, so g falls as the factor rises."""
-    factors = np.geomspace(low, high, points)
-    values = []
-    for factor in factors:
-        try:
-            values.append(function(factor))
-        except (nodal.NodalError, tables.TableError, tank_model.FilterError):
-            values.append(math.nan)
-    for k in range(points - 1):
-        if math.isfinite(values[k]) and math.isfinite(values[k + 1]) and values[k] > target >= values[k + 1]:
-            found = brentq(lambda f: function(f) - target, factors[k], factors[k + 1], xtol=1e-4)
-            return found, target
+    factors, values = _scan(function, low, high, points)
+    found = _first_fall(function, factors, values, target, 1e-4)
+    if found is not None:
+        return found, target
     finite = [(abs(v - target), f, v) for f, v in zip(factors, values) if math.isfinite(v)]
     if not finite:
         return math.nan, math.nan
@@ -643,7 +625,7 @@ def idd_ma(op, reference_circuit, targets, supply):
     """Branch currents, the bias and servo, which scale with the bias's current, and the regulator."""
     branches = op.gyrator.i1_a + op.gyrator.i2_a
     scale = op.gyrator.i2_a / reference_circuit.i2_a
-    return branches * 1e3 + targets["budget.bias_ma"] * scale + supply.quiescent_a() * 1e3
+    return branches * 1e3 + targets["budget.bias_ma"] * scale + supply.quiescent_a * 1e3
 
 
 # Search
@@ -703,18 +685,22 @@ FAILED = (bias.BiasError, nodal.NodalError, tank_model.FilterError, tables.Table
 FLOOR = -5.0
 
 
-def score(candidate, ctx):
-    """The search's score of a candidate: the worst margin where every row holds, and otherwise the sum
-    over the kinds of row of each kind's worst shortfall, so that the search still sees the rows it can
-    mend while one stays out of reach; -1000 where it cannot be evaluated."""
-    try:
-        rows = proxy_rows(candidate, ctx)
-    except FAILED:
-        return -1e3
+def rows_score(rows):
+    """The score of a set of rows: the worst margin where every row holds, and otherwise the sum over the
+    kinds of row of each kind's worst shortfall, so that the search still sees the rows it can mend while
+    one stays out of reach."""
     margins = [row.margin for row in worst_by_name(rows).values()]
     if all(margin >= 0 for margin in margins):
         return min(margins)
     return sum(max(FLOOR, min(0.0, margin)) if math.isfinite(margin) else FLOOR for margin in margins)
+
+
+def score(candidate, ctx):
+    """The search's score of a candidate's proxy rows, -1000 where it cannot be evaluated."""
+    try:
+        return rows_score(proxy_rows(candidate, ctx))
+    except FAILED:
+        return -1e3
 
 
 def search(ctx, progress=print):
@@ -736,14 +722,6 @@ def search(ctx, progress=print):
     ranked = sorted(seen.items(), key=lambda item: -item[1])
     progress(f"size bpf: search done, {ctx.evaluations} candidates, best score {ranked[0][1]:+.3f}")
     return ranked
-
-
-def build_score(rows):
-    """The score of a built design, on the same terms as the search's score of its proxy rows."""
-    margins = [row.margin for row in worst_by_name(rows).values()]
-    if all(margin >= 0 for margin in margins):
-        return min(margins)
-    return sum(max(FLOOR, min(0.0, margin)) if math.isfinite(margin) else FLOOR for margin in margins)
 
 
 def finalists(ranked, ctx):
@@ -842,6 +820,7 @@ class Design:
     tank: tank_model.Tank
     dac: Dac
     trim: dict  # process: list of {"ca", "q", "rx", "aim", "g27", ...}
+    supply: Supply
     rails: dict  # (process, temp, vdd): regulator.RailPoint
     rows: list
     bypass: dict  # plate and count of the capacitor on M1's load mirror gate
@@ -869,7 +848,7 @@ class Builder:
         return self.supply.point(process, temp, vdd, *rail_load(op))
 
     def op(self, process, temp, vdd, factor):
-        circuit = on_rail(self.circuit, self.rails[(process, temp, vdd)])
+        circuit = regulator.on_rail(self.circuit, self.rails[(process, temp, vdd)])
         return self.ctx.operating_point(circuit, process, temp, vdd, factor, nominal_vddf=self.candidate.level_v)
 
     def tank(self, bank, rx, cin):
@@ -891,16 +870,26 @@ def _fixed(ohm, width, targets):
     return tank_model.Ladder(base=(bar("rppd", ohm, width),), across=None, steps=(), switches=(), tie=_tie(targets))
 
 
-def _switch_for(branch_ohm, ctx):
-    """The fewest even fingers whose on-resistance at tt, 27 C and 1.2 V is within its share of the branch."""
-    t = ctx.targets
+def _fewest_fingers(ctx, most, enough):
+    """(fingers, on-resistance) of the fewest even fingers up to most whose on-resistance at tt, 27 C and
+    1.2 V is enough, or None."""
     finger = switches.FINGER_UM
-    for fingers in range(2, 2 * MAX_SWITCH_FINGERS + 1, 2):
-        on = ctx.switches.on("tt_27c", t["supply.trim_v"], fingers * finger, fingers).r_on
-        if on <= t["ladders.switch.ron_share"] * branch_ohm:
-            return nodal.Mos(fingers * finger, t["ladders.switch.l_um"], fingers), on
-    raise SizerError(f"no switch of up to {2 * MAX_SWITCH_FINGERS} fingers has its on-resistance within "
-                     f"{t['ladders.switch.ron_share']:g} of a {branch_ohm:.0f} ohm branch")
+    for fingers in range(2, most + 1, 2):
+        on = ctx.switches.on("tt_27c", ctx.targets["supply.trim_v"], fingers * finger, fingers).r_on
+        if enough(on):
+            return fingers, on
+    return None
+
+
+def _switch_for(branch_ohm, ctx):
+    """The fewest even fingers whose on-resistance is within its share of the branch: (switch, on)."""
+    t = ctx.targets
+    found = _fewest_fingers(ctx, 2 * MAX_SWITCH_FINGERS, lambda on: on <= t["ladders.switch.ron_share"] * branch_ohm)
+    if found is None:
+        raise SizerError(f"no switch of up to {2 * MAX_SWITCH_FINGERS} fingers has its on-resistance within "
+                         f"{t['ladders.switch.ron_share']:g} of a {branch_ohm:.0f} ohm branch")
+    fingers, on = found
+    return nodal.Mos(fingers * switches.FINGER_UM, t["ladders.switch.l_um"], fingers), on
 
 
 MAX_SWITCH_FINGERS = 64
@@ -944,16 +933,14 @@ def shunted(low, high, bits, width, ctx):
 
 
 def bank_switch(farad, ctx):
-    """The fewest even fingers whose on-resistance at tt, 27 C and 1.2 V keeps a unit's Q at its target."""
+    """The fewest even fingers whose on-resistance keeps a unit's Q at its target."""
     t = ctx.targets
-    finger = switches.FINGER_UM
-    most = 2 * round(BANK_SWITCH_MOST_UM / (2 * finger))
-    for fingers in range(2, most + 1, 2):
-        on = ctx.switches.on("tt_27c", t["supply.trim_v"], fingers * finger, fingers).r_on
-        if on * 2 * math.pi * t["bank.cap_q_hz"] * farad * t["bank.cap_q"] <= 1:
-            return nodal.Mos(fingers * finger, t["bank.switch_l_um"], fingers)
-    raise SizerError(f"no switch of up to {most * finger:g} um keeps a {farad * 1e15:.0f} fF unit at Q "
-                     f"{t['bank.cap_q']:g}")
+    most = 2 * round(BANK_SWITCH_MOST_UM / (2 * switches.FINGER_UM))
+    found = _fewest_fingers(ctx, most, lambda on: on * 2 * math.pi * t["bank.cap_q_hz"] * farad * t["bank.cap_q"] <= 1)
+    if found is None:
+        raise SizerError(f"no switch of up to {most * switches.FINGER_UM:g} um keeps a {farad * 1e15:.0f} fF unit "
+                         f"at Q {t['bank.cap_q']:g}")
+    return nodal.Mos(found[0] * switches.FINGER_UM, t["bank.switch_l_um"], found[0])
 
 
 BANK_SWITCH_MOST_UM = 4096.0
@@ -1001,17 +988,8 @@ def bank_weights(ratio):
 
 def falling_root(function, low, high, points=16, xtol=0.5):
     """The first point between low and high where function falls through zero, or None."""
-    values = np.geomspace(low, high, points)
-    signs = []
-    for value in values:
-        try:
-            signs.append(function(value))
-        except tank_model.FilterError:
-            signs.append(math.nan)
-    for k in range(points - 1):
-        if math.isfinite(signs[k]) and math.isfinite(signs[k + 1]) and signs[k] > 0 >= signs[k + 1]:
-            return brentq(function, values[k], values[k + 1], xtol=xtol)
-    return None
+    grid, values = _scan(function, low, high, points)
+    return _first_fall(function, grid, values, 0.0, xtol)
 
 
 def _size_bank(builder, rx, cin, factors, progress):
@@ -1161,10 +1139,8 @@ def build(candidate, ctx, progress=print):
     monotone = [row for found in trimmed.values() for row in found[1]]
     rows = list(misses.values()) + monotone + evaluate(builder, tank, dac, trim, factors, progress)
     plate, count = _plates(t["gyrator.bypass_pf"] * 1e-12)
-    return Design(candidate, builder.circuit, tank, dac, trim, builder.rails, rows, {"plate": plate, "count": count})
-
-
-LOW_FREQUENCIES = ("psrr_1m", "psrr_200m")
+    return Design(candidate, builder.circuit, tank, dac, trim, builder.supply, builder.rails, rows,
+                  {"plate": plate, "count": count})
 
 
 def evaluate(builder, tank, dac, trim, factors, progress=print):
@@ -1235,7 +1211,7 @@ def evaluate(builder, tank, dac, trim, factors, progress=print):
             rows.append(idd_row(idd, where, limits))
         else:
             rows.append(Row("idd_largest", where, idd, t["budget.largest_ma"], "max", t["budget.largest_ma"]))
-    rows.append(quiescent_row(builder.supply.quiescent_a() * 1e3, t))
+    rows.append(quiescent_row(builder.supply.quiescent_a * 1e3, t))
 
     # Servo damping at ss_0c
     corner = ctx.corner("ss", 0)
@@ -1248,20 +1224,22 @@ def evaluate(builder, tank, dac, trim, factors, progress=print):
 
 
 def _supply_rows(tank, op, corner, codes, point, fc_hz, where, ctx):
-    """Rejection from vdd to out at fc through the rail's impedance at RF, and at the low frequencies through
-    the regulator's loop and the gyrator's transfer from vddf."""
+    """Rejection from vdd to out at fc and at the low frequencies: the regulator's rejection from vdd to
+    vddf times the tank's transfer from vddf to out, so that every frequency sees the same regulator."""
     t, limits = ctx.targets, ctx.limits
-    net = tank_model.network(tank, op, corner, codes, ctx.switches, driven=True)
-    rows = [psrr_row(complex(nodal.solve(net, 2 * math.pi * fc_hz, supply=1.0)["out"]), where, limits)]
 
     # vddf driven directly, through a vanishing rail resistor
     direct = replace(op, gyrator=replace(op.gyrator, rail=nodal.Rail(1e-6, op.gyrator.rail.c_farad,
                                                                         op.gyrator.rail.damping_ohm)))
     net = tank_model.network(tank, direct, corner, codes, ctx.switches, driven=True)
-    for name, frequency in zip(LOW_FREQUENCIES, t["rail.low_hz"]):
+
+    def transfer(frequency):
         gain = complex(nodal.solve(net, 2 * math.pi * frequency, supply=1.0)["out"])
-        rows.append(psrr_row(gain * regulator.rejection(point, frequency), f"{where} {frequency / 1e6:g} MHz",
-                             limits, name="psrr_lf"))
+        return gain * regulator.rejection(point, frequency)
+
+    rows = [psrr_row(transfer(fc_hz), where, limits)]
+    for frequency in t["rail.low_hz"]:
+        rows.append(psrr_row(transfer(frequency), f"{where} {frequency / 1e6:g} MHz", limits, name="psrr_lf"))
     return rows
 
 
@@ -1280,7 +1258,7 @@ def design_document(design, ctx, unmet):
     ladder = lambda lad: {"base": [_size(s) for s in lad.base], "across": _size(lad.across),
                           "steps": [_size(s) for s in lad.steps],
                           "switches": [_size(m) for m in lad.switches], "tie": _size(lad.tie)}
-    supply = Supply(ctx, candidate.level_v, candidate.ctat_share)
+    supply = design.supply
     return {
         "generator": f"{GENERATOR} ({__version__}); a generated file, rebuilt by the sizer and never edited",
         "cell": "bpf",
@@ -1343,7 +1321,7 @@ def size(root=".", into=None, best=False, check_jobs=None, progress=print):
         except FAILED as err:
             reasons.append(str(err))
             continue
-        built.append((build_score(found.rows), -number, found))
+        built.append((rows_score(found.rows), -number, found))
         progress(f"size bpf: finalist {number} scores {built[-1][0]:+.3f} built: {candidate}")
     if not built:
         raise SizerError(f"none of the search's finalists can be built: {reasons[0]}")

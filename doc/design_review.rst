@@ -30,8 +30,11 @@ First review
      - Today, LVS of the gyrator in ``signoff run signoff/bpf.toml`` holds
        ``vddf`` apart from every other net, and ``nodal.py`` gives the
        transfer from ``vdd`` to ``out`` at fc with the rail, within 0.04 dB
-       of ngspice at three grid points (``tests/test_nodal.py``). The psrr
-       bench and spec ``psrr_fc`` come with the rail and the sizer.
+       of ngspice at three grid points (``tests/test_nodal.py``). The
+       sizer's row ``psrr_fc`` takes the regulator's rejection times that
+       transfer and holds at 31.7 dB or more in the committed design
+       (``doc/sizer.rst``). The psrr bench and spec ``psrr_fc`` through it
+       are not built.
    * - R2
      - With a fixed Rf, g left its window over temperature (-0.013 at 0 C,
        +0.059 at 85 C) and moved 0.10 across the code span.

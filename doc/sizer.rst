@@ -156,9 +156,9 @@ at that corner and supply.
 The committed design
 --------------------
 
-``armgyrator size bpf --best --check -j 4`` wrote the committed
-``design/bpf.json`` and ``design/bpf.check.csv`` in one run of 681 s wall
-time and 17.1 core-minutes with 42 ngspice runs, 9 for the switch model and
+``make size JOBS=4`` (``armgyrator size bpf --best --check -j 4``) wrote the
+committed ``design/bpf.json`` and ``design/bpf.check.csv`` in one run of
+599 s wall time and 15.0 core-minutes with 42 ngspice runs, 9 for the switch model and
 33 for the check. The search's best candidates could not reach the trim when
 built, and the start scored best of the four finalists: M1 176 um by 0.5 um,
 M2 128 um by 0.13 um, 0.59 mA and 1.87 mA at a DAC factor of 1, Cc of three
@@ -189,17 +189,20 @@ power_up_x        ff ca 3                     -0.0017     0           -0.0020
 line              ss_85c                      2.20 mV     2.5 mV      (follows vdd)
 phase_margin      ss_0c 1.32 V                52.5 deg    45 deg
 dropout           tt_85c 1.08 V               32 mV       0
-psrr_fc           ff_85c 1.2 V ca 7           41.2 dB     20 dB       -0.8 dB
+psrr_fc           tt_85c 1.2 V ca 0           31.7 dB     20 dB       -0.8 dB
 psrr_lf           tt_85c 1.2 V ca 7 1 MHz     46.9 dB     20 dB
 servo             ss_0c                       2445 Hz     2000 Hz     1642 Hz
 rail_quiescent    tt_27c 1.2 V                0.068 mA    0.15 mA
 ================  ==========================  ==========  ==========  =============
 
 The first sizing's idd at tt was held to 3.0 mA at its own currents, and its
-rail followed ``vdd``. The file lists the eight unmet rows of the model under
-``unmet``. The rows not shown (saturation, the DAC's reach, monotone,
-power_up_g and trim) hold. The trim row sits at zero margin where the trim
-meets its aim exactly.
+rail followed ``vdd``. psrr_fc takes the regulator's own rejection at fc, as
+the rows at 1 MHz and 200 MHz do. An earlier form that put only the pass
+device's output resistance and the decap between ``vdd`` and ``vddf`` read
+41.2 dB, about 10 dB more than the whole regulator gives. The file lists the
+eight unmet rows of the model under ``unmet``. The rows not shown
+(saturation, the DAC's reach, monotone, power_up_g and trim) hold. The trim
+row sits at zero margin where the trim meets its aim exactly.
 
 Check in ngspice
 ----------------

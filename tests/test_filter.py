@@ -154,3 +154,51 @@ def test_a_tank_without_rf_is_refused(operating):
     bare = replace(tank(op, ladder(20.0, ())), rf=())
     with pytest.raises(tank_model.FilterError, match="Rf"):
         tank_model.figures(bare, op, corner, tank_model.Codes(0, 0), Switches())
+
+
+# Resistor bars
+
+def test_a_kilohm_bar_comes_within_one_percent():
+    segment = tank_model.bar("rppd", 1000.0)
+    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+
+    assert segment.kind == "rppd"
+    assert ohm == pytest.approx(1000.0, rel=0.01)
+
+
+@pytest.mark.parametrize("kind", [
+    pytest.param("rppd", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: even the widest rppd bar, 20 um, has 3.5 ohm of heads and 13 ohm a um of body, "
+        "so a 20 ohm bar comes out 1.3 um long"))),
+    "rsil",
+])
+def test_a_short_value_gets_a_wider_bar_at_least_two_um_long(kind):
+    segment = tank_model.bar(kind, 20.0)
+    ohm = passives.resistor(kind, segment.w_um, segment.l_um, "typ", 27.0).r
+
+    assert segment.w_um > 1.0
+    assert segment.l_um >= tank_model.SHORTEST_BAR_UM
+    assert ohm == pytest.approx(20.0, rel=0.01)
+
+
+def test_a_value_no_bar_can_give_is_refused_or_met():
+    try:
+        segment = tank_model.bar("rppd", 5.0)
+    except tank_model.FilterError:
+        return
+    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+    assert ohm == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("ohm", [0.0, -50.0])
+def test_a_bar_of_no_resistance_is_refused(ohm):
+    with pytest.raises(tank_model.FilterError, match="cannot be drawn"):
+        tank_model.bar("rppd", ohm)
+
+
+def test_a_long_value_becomes_equal_bars_in_series():
+    segment = tank_model.bar("rppd", 70000.0, 0.5)
+    assert segment.count > 1
+    assert segment.l_um <= tank_model.LONGEST_BAR_UM
+    one = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
+    assert segment.count * one == pytest.approx(70000.0, rel=0.01)

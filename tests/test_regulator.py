@@ -96,20 +96,25 @@ def test_margin_of_a_two_pole_loop_within_two_degrees(gain, first_hz, second_hz)
     assert abs(loop(crossing)) == pytest.approx(1.0, rel=1e-6)
 
 
+def crossing_margins(loop):
+    """The margin in degrees at every unity-gain crossing of a loop, from a dense sweep."""
+    values = loop(np.logspace(0, 11, 200001))
+    crossings = np.flatnonzero(np.diff(np.sign(np.abs(values) - 1)))
+    return 180 + np.degrees(np.unwrap(np.angle(values)))[crossings]
+
+
 def test_margin_takes_the_least_of_three_crossings():
     # A sharp resonance above the first crossing lifts |T| over 1 again, near -180 degrees
     base = two_poles(1000.0, 1e4, 1e9)
     f0, quality = 1e8, 40.0
     loop = lambda f: base(f) * 1 / (1 - (np.asarray(f) / f0) ** 2 + 1j * np.asarray(f) / (quality * f0))
-    dense = np.logspace(0, 11, 200001)
-    values = loop(dense)
-    crossings = np.flatnonzero(np.diff(np.sign(np.abs(values) - 1)))
-    phases = np.degrees(np.unwrap(np.angle(values)))[crossings]
+    margins = crossing_margins(loop)
 
     found, crossing = regulator.margin(loop)
 
-    assert len(crossings) == 3
-    assert found == pytest.approx(180 + phases.min(), abs=0.5)
+    assert len(margins) == 3
+    assert margins[0] != margins.min()
+    assert found == pytest.approx(margins.min(), abs=0.5)
     assert crossing > 5e7
 
 
@@ -123,16 +128,13 @@ def test_margin_takes_the_least_when_it_comes_first():
         poles = (1 + 1j * f / 1e2) * (1 + 1j * f / 3e4) * (1 + 1j * f / 1e7) ** 2
         return 1e4 / poles * (1 - (f / f0) ** 2 + 1j * f / (quality * f0))
 
-    dense = np.logspace(0, 11, 200001)
-    values = loop(dense)
-    crossings = np.flatnonzero(np.diff(np.sign(np.abs(values) - 1)))
-    phases = np.degrees(np.unwrap(np.angle(values)))[crossings]
+    margins = crossing_margins(loop)
 
     found, crossing = regulator.margin(loop)
 
-    assert len(crossings) == 3
-    assert phases[0] == phases.min()
-    assert found == pytest.approx(180 + phases[0], abs=0.5)
+    assert len(margins) == 3
+    assert margins[0] == margins.min()
+    assert found == pytest.approx(margins[0], abs=0.5)
     assert crossing < f0
 
 
@@ -167,7 +169,8 @@ def test_a_corner_missing_from_the_tables_fails(devices):
         regulator.point(regulator.typical(), *devices, "nokit_27c", 1.2, VREF, LOAD_A, 0.0)
 
 
-@pytest.mark.parametrize("field, value", [("decap_farad", 0.0), ("esr_ohm", math.inf), ("tail_a", "20e-6")])
+@pytest.mark.parametrize("field, value", [("decap_farad", 0.0), ("esr_ohm", math.inf), ("tail_a", "20e-6"),
+                                          ("ratio", 1.0), ("ratio", 0.0), ("divider_ohm", -1.0)])
 def test_garbled_sizes_fail(field, value):
     sizes = regulator.typical().__dict__ | {field: value}
     with pytest.raises(regulator.RegulatorError, match=field):

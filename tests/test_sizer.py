@@ -387,7 +387,8 @@ def test_committed_targets_read(targets):
     assert targets["supply.levels_v"] == [1.08, 1.2, 1.32]
     assert (targets["window.g_low"], targets["window.g_high"], targets["window.drift"]) == (0.005, 0.029, 0.012)
     assert (targets["window.q_step"], targets["window.rx_step"]) == (0.004, 0.03)
-    assert (targets["rail.line_mv"], targets["rail.phase_margin_deg"], targets["rail.quiescent_ma"]) == (2.5, 45.0, 0.15)
+    rail = (targets["rail.line_mv"], targets["rail.phase_margin_deg"], targets["rail.quiescent_ma"])
+    assert rail == (2.5, 45.0, 0.15)
     assert (targets["budget.largest_ma"], targets["dac.lsb"]) == (2.75, 0.01)
     assert (targets["headroom.servo_v"], targets["headroom.saturation_v"]) == (0.05, 0.05)
     assert targets["ladders.switch.ron_share"] == 0.1
@@ -520,46 +521,6 @@ def test_bank_weights_spread_the_frequency_better_than_binary():
     assert largest <= binary
 
 
-# Resistor bars
-
-def test_a_kilohm_bar_comes_within_one_percent():
-    segment = sizer.bar("rppd", 1000.0)
-    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
-
-    assert segment.kind == "rppd"
-    assert ohm == pytest.approx(1000.0, rel=0.01)
-
-
-@pytest.mark.parametrize("kind", [
-    pytest.param("rppd", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: even the widest rppd bar, 20 um, has 3.5 ohm of heads and 13 ohm a um of body, "
-        "so a 20 ohm bar comes out 1.3 um long"))),
-    "rsil",
-])
-def test_a_short_value_gets_a_wider_bar_at_least_two_um_long(kind):
-    segment = sizer.bar(kind, 20.0)
-    ohm = passives.resistor(kind, segment.w_um, segment.l_um, "typ", 27.0).r
-
-    assert segment.w_um > 1.0
-    assert segment.l_um >= sizer.SHORTEST_BAR_UM
-    assert ohm == pytest.approx(20.0, rel=0.01)
-
-
-def test_a_value_no_bar_can_give_is_refused_or_met():
-    try:
-        segment = sizer.bar("rppd", 5.0)
-    except sizer.SizerError:
-        return
-    ohm = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
-    assert ohm == pytest.approx(5.0, rel=0.01)
-
-
-@pytest.mark.parametrize("ohm", [0.0, -50.0])
-def test_a_bar_of_no_resistance_is_refused(ohm):
-    with pytest.raises(sizer.SizerError, match="cannot be drawn"):
-        sizer.bar("rppd", ohm)
-
-
 # Command line
 
 def test_size_refuses_an_unknown_block(armgyrator, tmp_path):
@@ -645,16 +606,6 @@ def test_each_step_switch_stays_within_its_share_of_the_branch(construction):
 def test_a_ladder_without_a_span_is_refused(low, high, construction):
     with pytest.raises(sizer.SizerError, match="cannot be built"):
         sizer.shunted(low, high, 5, 1.0, construction)
-
-
-def test_a_long_value_becomes_equal_bars_in_series():
-    from armgyrator import passives
-
-    segment = sizer.bar("rppd", 70000.0, 0.5)
-    assert segment.count > 1
-    assert segment.l_um <= sizer.LONGEST_BAR_UM
-    one = passives.resistor("rppd", segment.w_um, segment.l_um, "typ", 27.0).r
-    assert segment.count * one == pytest.approx(70000.0, rel=0.01)
 
 
 @pytest.mark.parametrize("values, found", [((3.0, 1.0, -1.0, -3.0), True), ((-3.0, -1.0, 1.0, 3.0), False),
@@ -799,9 +750,9 @@ def test_a_candidate_that_cannot_be_evaluated_scores_minus_1000(monkeypatch):
 
 def test_a_built_design_scores_like_its_proxy():
     rows = [row(-0.5, name="gain_low"), row(-0.2, name="q_loaded"), row(1.0, name="idd")]
-    assert sizer.build_score(rows) == pytest.approx(-0.7)
-    assert sizer.build_score(rows[::-1]) == pytest.approx(-0.7)
-    assert sizer.build_score([row(0.4, name="idd"), row(0.3, name="q_loaded")]) == pytest.approx(0.3)
+    assert sizer.rows_score(rows) == pytest.approx(-0.7)
+    assert sizer.rows_score(rows[::-1]) == pytest.approx(-0.7)
+    assert sizer.rows_score([row(0.4, name="idd"), row(0.3, name="q_loaded")]) == pytest.approx(0.3)
 
 
 def test_the_finalists_are_the_start_and_the_best_ranked_without_repeats(targets):

@@ -3,11 +3,7 @@
 .lib cornerMOSlv.lib {{ sections.mos }}
 .lib cornerRES.lib {{ sections.res }}
 .temp {{ temps[0] }}
-{% macro bar(name, a, b, segment) %}
-{% for k in range(segment.count) %}
-x{{ name }}_{{ k }} {{ a if k == 0 else name ~ '_' ~ k }} {{ b if k == segment.count - 1 else name ~ '_' ~ (k + 1) }} 0 {{ segment.kind }} w={{ segment.w_um | um }} l={{ segment.l_um | um }} b=0
-{% endfor %}
-{% endmacro %}
+{% from "spice_parts.j2" import bar %}
 {% macro mos(name, d, g, s, b, device, m) %}
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ device }} w={{ m.w_um | um }} l={{ m.l_um | um }} ng={{ m.fingers }}
 {% endmacro %}
