@@ -5,6 +5,7 @@ PYTHON_EXE ?= python3
 ARMGYRATOR = $(PYTHON) -m armgyrator
 INSTALLED = $(VENV)/installed
 CELLS = gyrator
+BLOCKS = bpf
 JOBS ?= 2
 
 .PHONY: all setup netlist build-netlist layout tables check-tables lq-grid size check-size bench-sizer check-guard \
@@ -24,11 +25,11 @@ $(INSTALLED): requirements.txt pyproject.toml
 
 # Committed schematic netlists
 netlist: $(INSTALLED)
-	for cell in $(CELLS); do $(ARMGYRATOR) netlist $$cell || exit 1; done
+	for block in $(BLOCKS); do $(ARMGYRATOR) netlist $$block || exit 1; done
 
 # Fresh copies for the [[rebuilt]] comparison
 build-netlist: $(INSTALLED)
-	for cell in $(CELLS); do $(ARMGYRATOR) netlist $$cell --into build/netlist || exit 1; done
+	for block in $(BLOCKS); do $(ARMGYRATOR) netlist $$block --into build/netlist || exit 1; done
 
 layout: $(INSTALLED)
 	for cell in $(CELLS); do $(ARMGYRATOR) layout $$cell || exit 1; done

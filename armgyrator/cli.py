@@ -8,8 +8,8 @@ from . import (bias, check, design, filter as tank_model, kit, layout, lq_grid, 
 
 
 def _netlist(args):
-    path = netlist.write(args.cell, into=args.into)
-    print(f"wrote {path}")
+    paths = netlist.write(args.block, into=args.into)
+    print(f"wrote {', '.join(str(path) for path in paths)}")
 
 
 def _layout(args):
@@ -78,8 +78,9 @@ def parser():
     top = argparse.ArgumentParser(prog="armgyrator", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="render netlist/CELL.spice from design/CELL.json")
-    command.add_argument("cell")
+    command = commands.add_parser("netlist", help="render netlist/CELL.spice for every cell of a block from "
+                                                  "design/BLOCK.json")
+    command.add_argument("block")
     command.add_argument("--into", default="netlist", metavar="DIR",
                          help="folder for the netlist (default netlist, CI builds into build/netlist)")
     command.set_defaults(run=_netlist)

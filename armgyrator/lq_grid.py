@@ -206,8 +206,12 @@ def candidate(unit, index):
 # Bench
 
 def _subckt(circuit):
-    sizes = {"m1": circuit.m1, "m2": circuit.m2, "rf": circuit.rf, "cc": circuit.cc}
-    return environment().get_template("gyrator.spice.j2").render(**sizes).strip()
+    """The block's gyrator cell at the point's sizes, with one rppd bar and one plate."""
+    sizes = {"m1": circuit.m1, "m2": circuit.m2,
+             "rf": [{"kind": "rppd", "w_um": circuit.rf.w_um, "l_um": circuit.rf.l_um, "count": 1}],
+             "cc": {"w_um": circuit.cc.w_um, "l_um": circuit.cc.l_um, "count": 1}}
+    text = environment(trim=True).get_template("cells/gyrator.spice.j2").render(**sizes)
+    return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
 
 
 def bench(point, corner, op, supply=False, tank=None):

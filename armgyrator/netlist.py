@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import design
+from . import cells
 
 
 def _um(value):
@@ -26,10 +26,16 @@ def environment(trim=False):
     return env
 
 
-def render(cell, root="."):
-    sizes = design.load(cell, root)
-    template = environment().get_template(f"{cell}.spice.j2")
-    return template.render(**sizes)
+def render_cells(root="."):
+    """Every cell of bpf rendered from design/bpf.json, by cell. Blank lines that the template's macros
+    leave are dropped."""
+    sizes = cells.load(root)
+    env = environment(trim=True)
+    rendered = {}
+    for cell in cells.CELLS:
+        text = env.get_template(f"cells/{cell}.spice.j2").render(**sizes[cell])
+        rendered[cell] = "\n".join(line for line in text.splitlines() if line.strip()) + "\n"
+    return rendered
 
 
 def usual_mode(path):
@@ -54,8 +60,30 @@ def write_atomic(path, text):
         raise
 
 
-def write(cell, root=".", into="netlist"):
-    text = render(cell, root)
-    path = Path(root) / into / f"{cell}.spice"
-    write_atomic(path, text)
-    return path
+def write(block, root=".", into="netlist"):
+    """Write netlist/CELL.spice for every cell of the block. Every cell is rendered and every file staged
+    beside its target before the first one is replaced, so a fault leaves the earlier netlists in place."""
+    if block != "bpf":
+        raise cells.CellError(f"the netlists are drawn for the block bpf only, not '{block}'")
+    rendered = render_cells(root)
+    folder = Path(root) / into
+    staged = []
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell, text in rendered.items():
+            path = folder / f"{cell}.spice"
+            if path.exists() and not path.is_file():
+                raise IsADirectoryError(21, "Is not a file", str(path))
+            handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{path.name}.")
+            staged.append((temporary, path))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            usual_mode(temporary)
+    except OSError as err:
+        for temporary, _ in staged:
+            os.unlink(temporary)
+        where = err.filename or folder
+        raise cells.CellError(f"cannot write the netlists into {where}: {err.strerror}") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)
+    return [path for _, path in staged]

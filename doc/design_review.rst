@@ -350,7 +350,12 @@ plan at the same review found R25.
        at 1.08 V (``tests/test_sizer.py`` holds them 1 mV either side of
        the limit). The CTAT current carries the process's VGS, about 7%
        each way at the shares that g wants, so the sum bar is trimmed once at
-       27 C (``doc/sizer.rst``). The line and loops benches are not built.
+       27 C (``doc/sizer.rst``). The line bench (``benches/line.sp``)
+       prints ``vddf`` at every corner, and at tt its coefficient from 0 C to
+       85 C in the drawn block is +0.400 mV/K against the design's
+       +0.381 mV/K (``tests/test_benches.py`` holds it within 20%). The
+       block has no input for the sum bar's trim yet (``doc/bpf.rst``). The
+       loops bench is not built.
    * - R21
      - A loop whose phase margin comes from a resistor in series with the
        decap cannot also reject at fc (46 degrees with 17 to 19 dB at
@@ -374,7 +379,9 @@ plan at the same review found R25.
      - The sizer's rows ``idd_largest`` and ``idd`` at the DAC's top code,
        with the bias, the reference and the regulator counted
        (``tests/test_sizer.py`` holds ``idd`` at 3.999 and 4.001 mA). The
-       op bench is not built.
+       op bench (``benches/op.sp``) prints ``idd`` at the largest Q code at
+       all six corners through ``signoff run``. At schematic level it draws
+       4.03 mA at ff_85c, which stays open on ``signoff/pending``.
    * - R23
      - One rail coefficient cannot centre both ends of the band, since g
        moves with ``vddf`` by -0.30/V at 1.9 GHz and -0.80/V at 2.3 GHz.
@@ -393,7 +400,11 @@ plan at the same review found R25.
      - The row is 2.5 mV, which needs a loop gain near 100.
      - The sizer's row ``line`` from 1.08 V to 1.32 V at every process and
        temperature (``tests/test_sizer.py`` holds 2.49 and 2.51 mV). The
-       line bench is not built.
+       line bench (``benches/line.sp``) and our row ``vddf_line`` at 2.5 mV
+       in ``signoff/bpf.toml``. At schematic level ``vddf`` moves by 52.5 to
+       65.0 mV, because the reference follows ``vdd`` (``doc/bpf.rst``), and
+       the row stays open on ``signoff/pending``. ``tests/test_benches.py``
+       holds the line figure at ss_85c to two separate operating points.
    * - R25
      - A trim aimed at a different g for each process needs the tester to
        know the die's process, which it cannot at 27 C.

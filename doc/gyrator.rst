@@ -4,10 +4,12 @@ Gyrator cell
 The gyrator is the active inductor at the centre of the filter. M1 is a
 common-source NMOS with its gate on the tank node ``out`` and its drain on
 ``n2``. M2 is an NMOS follower with its source on ``out`` and its gate on
-``n3``. The feedback resistor Rf (rppd) and the coupling capacitor Cc
-(cap_cmim) run in series from ``n2`` to ``n3``. Cc breaks the DC path so that
+``n3``. The feedback resistor Rf (an rppd bar and an rsil bar) and the
+coupling capacitor Cc (cap_cmim plates) run in series from ``n2`` to ``n3``. Cc breaks the DC path so that
 ``n2`` can sit near mid-supply while a servo drives ``n3`` through Rb. M1's
-load, M2's sink, Rb and the servo live outside this cell.
+load, M2's sink, Rb and the servo live in other cells of the block
+(``doc/bpf.rst``). The sizes come from the sizer's ``design/bpf.json``
+(``doc/sizer.rst``) and are listed under Layout below.
 
 Ports
 -----
@@ -25,12 +27,13 @@ port       meaning
 The internal node between Rf and Cc is ``nfb``. The top plate of Cc is on
 ``n3``.
 
-Starting sizes
+Starting point
 --------------
 
-The sizes in ``design/gyrator.json`` are starting values for the layout
-flow. The sizer will replace them once it exists, so no figure on this page
-is a pass mark.
+The first landing drew the cell at hand-calculated starting sizes, which
+the sizer has since replaced. The calculation and its study stay here
+because they show why the devices sit near weak inversion. No figure in
+this section or the next is a pass mark.
 
 ====  ===================  =============================================
 part  size                 reason
@@ -79,7 +82,7 @@ about 1.1 nH. The equation drops Cgd and the overlap capacitance, and the
 paper's equations are scored against simulation on a grid in a later
 step.
 
-Study at the starting sizes
+Study at the starting point
 ---------------------------
 
 ``doc/studies/run gyrator_start.sp`` simulates the schematic netlist with
@@ -107,11 +110,25 @@ laid out.
 Layout
 ------
 
-``armgyrator layout gyrator`` writes ``build/layout/gyrator.tcl`` and runs
-Magic on it with the kit's start-up file. The script draws M1, M2, Rf, Cc
-and every via stack with the kit's Magic generators, and routes and labels
-the cell itself. A KLayout pass then adds EXTBlock over the rppd, which
-Magic does not write, and leaves ``build/gds/gyrator.gds``.
+``armgyrator layout gyrator`` takes the gyrator's sizes from
+``design/bpf.json`` through ``armgyrator/cells.py``, writes
+``build/layout/gyrator.tcl`` and runs Magic on it with the kit's start-up
+file. The script draws M1, M2, the bars of Rf, the plates of Cc and every via
+stack with the kit's Magic generators, and routes and labels the cell itself.
+A KLayout pass then adds EXTBlock over each rppd bar, which Magic does not
+write, and leaves ``build/gds/gyrator.gds``. Magic writes EXTBlock over rsil
+itself, so the rsil bars need no such pass.
+
+====  ======================================================
+part  drawn
+====  ======================================================
+M1    176 um / 0.5 um, 22 fingers of 8 um
+M2    128 um / 0.13 um, 16 fingers of 8 um
+Rf    rppd 2 um by 2.44 um in series with rsil 1 um by
+      20.545 um
+Cc    three cap_cmim plates of 25.82 um by 25.82 um in
+      parallel
+====  ======================================================
 
 M1 and M2 sit side by side in one closed p+ guard ring. The ring is a
 0.26 um contact strip in 0.40 um of p+ active under 0.36 um of Metal1, at
@@ -119,12 +136,24 @@ least 1 um from any device shape, and it carries the ``vss`` label. The
 sources of M1 reach it through a Metal3 bar and a via stack. In each device
 the drains and the sources are strapped on separate Metal3 bars across the
 fingers. The sources of M2 rise to a Metal4 bar that runs to the gate of
-M1, which forms ``out``. Rf and Cc sit above the ring, and ``n3`` runs on
-Metal4 and TopMetal1 to the top plate of Cc.
+M1, which forms ``out``. The drains of M2 leave the ring on Metal3 as
+``vddf``.
+
+Rf stands above M1 as a column of bars, one for each bar of each segment in
+the order of the design file. ``n2`` enters the bottom pad of the first bar
+on Metal3, and a Metal2 jumper joins each bar's top pad to the next bar's
+bottom pad. The plates of Cc stand in a row to the right of Rf. A Metal5
+strip near their top edge joins Rf's top pad to every bottom plate as
+``nfb``. A TopMetal1 bar near their bottom edge joins the top plates and
+drops to Metal4 in the gap after the first plate, which is the first place
+clear of the ring. From there ``n3`` runs on Metal4 to the gate of M2.
 
 Rf is drawn with ``bar 0``, because the default contact bar breaks CntB.h1,
 and with no guard ring of its own. Cc is drawn without the generator's
-guard option, which would turn it into a cap_rfcmim.
+guard option, which would turn it into a cap_rfcmim. The generator stops
+with a one-line reason on a resistor kind other than rppd or rsil, on
+fingers under 1 um, whose strap bars would not fit, and on plates too short
+for both the TopMetal1 bar and the Metal5 strip.
 
 Placement
 ~~~~~~~~~
@@ -145,5 +174,26 @@ Sign-off
 
 ``signoff run signoff/bpf.toml`` runs the kit's full DRC deck, LVS with pins
 and device sizes, and extraction on this cell. The guard ring is checked by
-``make check-guard`` (``armgyrator/checks/guard_ring.py``). The cell has no
-bench of its own yet, so no spec row is measured on it.
+``make check-guard`` (``armgyrator/checks/guard_ring.py``). Two planted
+faults prove that these checks catch what they are for.
+``tests/faults/rf_short_lvs.patch`` shorts the whole of Rf from ``n2`` to
+``nfb`` with Metal1, and ``tests/faults/guard_ring_deleted.patch`` leaves
+the ring out. The cell has no bench of its own yet, so no spec row is
+measured on it.
+
+The results below come from ``signoff run signoff/bpf.toml --only drc,lvs``,
+``make check-guard`` and ``signoff run signoff/bpf.toml --only faults`` on
+the layout generator committed with this section.
+
+====================  ==================================================
+check                 result
+====================  ==================================================
+DRC                   no violation
+LVS                   7 devices and 5 ports match, in the port order
+                      ``out n2 n3 vddf vss``
+guard ring            38 gates inside one ring of 34.56 um by 11.76 um
+                      with 266 contacts, tied to ``vss``
+cell size             99.18 um by 40.05 um, 3972 um2
+rf_short_lvs          caught by LVS
+guard_ring_deleted    caught by the guard-ring check
+====================  ==================================================

@@ -1,6 +1,5 @@
 """Guard-ring check on the built gyrator and on faulty copies of it."""
 
-import json
 import os
 import random
 import shutil
@@ -9,17 +8,17 @@ from pathlib import Path
 
 import pytest
 
-from armgyrator import layout
+from armgyrator import cells, layout
 from armgyrator.checks import guard_ring
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "armgyrator" / "checks" / "guard_ring.py"
 EDIT = Path(__file__).with_name("gds_edit.py")
-DESIGN = json.loads((ROOT / "design" / "gyrator.json").read_text())
+SIZES = cells.load(ROOT)["gyrator"]
 
 PASS = "guard ring: pass: "
 FAIL = "guard ring: FAIL: "
-GATES = DESIGN["m1"]["fingers"] + DESIGN["m2"]["fingers"]
+GATES = SIZES["m1"]["fingers"] + SIZES["m2"]["fingers"]
 NO_RING = "no closed p+ ring with contacts and Metal1 encloses the gates"
 
 # Bare stretches this far either side of the check's limit
@@ -35,7 +34,7 @@ def python():
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("gyrator")
     (root / "design").mkdir()
-    shutil.copy(ROOT / "design" / "gyrator.json", root / "design")
+    shutil.copy(ROOT / cells.DESIGN_FILE, root / "design")
     return layout.run("gyrator", root)
 
 
@@ -75,7 +74,7 @@ def test_built_cell_passes(built):
 @pytest.mark.parametrize("edit, reason", [
     ("gap", NO_RING),
     ("remove-ring", NO_RING),
-    ("ring-first", f"{DESIGN['m2']['fingers']} of {GATES} gates lie outside the ring"),
+    ("ring-first", f"{SIZES['m2']['fingers']} of {GATES} gates lie outside the ring"),
     ("untie", "the ring is not connected to vss"),
     ("no-gates", "no MOS gates found"),
 ])

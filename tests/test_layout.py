@@ -2,29 +2,32 @@
 
 import json
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from armgyrator import layout
+from armgyrator import cells, layout
 
+ROOT = Path(__file__).resolve().parents[1]
 EXTBLOCK = Path(layout.__file__).with_name("extblock.py")
+SIZES = cells.load(ROOT)["gyrator"]
 
+# Cells, marker area and EXTBlock over the marker, by resistor kind
 MEASURE = """
 import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
-top = layout.top_cell()
-def area(layer):
+def region(cell, layer):
     index = layout.find_layer(layer, 0)
-    if index is None:
-        return 0.0
-    return db.Region(top.begin_shapes_rec(index)).merged().area() * layout.dbu ** 2
-rppd = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
-psd = sum(db.Region(cell.begin_shapes_rec(layout.find_layer(14, 0))).area() for cell in rppd) * layout.dbu ** 2
-print(len(rppd), round(psd, 4), round(area(111), 4))
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+for kind, marker in (("rppd", 14), ("rsil", 128)):
+    found = [cell for cell in layout.each_cell() if cell.name.startswith(kind)]
+    body = sum((region(cell, marker) for cell in found), db.Region())
+    covered = sum((region(cell, marker) & region(cell, 111) for cell in found), db.Region())
+    print(kind, len(found), round(body.area() * layout.dbu ** 2, 4), round(covered.area() * layout.dbu ** 2, 4))
 """
 
 NO_PSD = """
@@ -43,21 +46,28 @@ def python():
     return os.environ["PYTHON_EXE"]
 
 
+def bars(kind):
+    return sum(segment["count"] for segment in SIZES["rf"] if segment["kind"] == kind)
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("layout")
     (root / "design").mkdir()
-    source = Path(__file__).resolve().parents[1] / "design" / "gyrator.json"
-    (root / "design" / "gyrator.json").write_text(source.read_text())
+    shutil.copy(ROOT / cells.DESIGN_FILE, root / "design")
     return layout.run("gyrator", root)
 
 
 def test_extblock_covers_each_resistor(built):
+    """The pass marks the pSD of each rppd bar; Magic itself writes EXTBlock over rsil."""
     result = subprocess.run([python(), "-c", MEASURE, str(built)], capture_output=True, text=True, check=True)
-    count, psd, extblock = result.stdout.split()
-    assert int(count) == 1
-    assert float(psd) > 0
-    assert float(extblock) == pytest.approx(float(psd), rel=1e-6)
+    measured = {kind: (int(count), float(body), float(covered))
+                for kind, count, body, covered in (line.split() for line in result.stdout.splitlines())}
+    for kind in ("rppd", "rsil"):
+        count, body, covered = measured[kind]
+        assert count == bars(kind), kind
+        assert covered == pytest.approx(body, rel=1e-6), kind
+        assert (body > 0) == (count > 0), kind
 
 
 def test_extblock_fails_on_resistor_without_psd(tmp_path):
@@ -77,12 +87,20 @@ def test_extblock_fails_on_missing_file(tmp_path):
     assert not (tmp_path / "out.gds").exists()
 
 
+def edit_design(workspace, edit):
+    path = workspace / cells.DESIGN_FILE
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+
+
 @pytest.mark.parametrize("finger", [0.99, 1.0])
 def test_finger_limit_of_the_straps(armgyrator, workspace, finger):
-    path = workspace / "design" / "gyrator.json"
-    data = json.loads(path.read_text())
-    data["m1"]["w_um"] = round(finger * data["m1"]["fingers"], 6)
-    path.write_text(json.dumps(data))
+    def narrow(data):
+        m1 = data["gyrator"]["m1"]
+        m1["w_um"] = round(finger * m1["fingers"], 6)
+
+    edit_design(workspace, narrow)
     result = armgyrator("layout", "gyrator", cwd=workspace)
     if finger < 1.0:
         assert result.returncode != 0
@@ -92,3 +110,23 @@ def test_finger_limit_of_the_straps(armgyrator, workspace, finger):
     else:
         assert result.returncode == 0, result.stderr
         assert (workspace / "build" / "gds" / "gyrator.gds").is_file()
+
+
+def rhigh_segment(data):
+    data["rf"]["segments"].append({"kind": "rhigh", "w_um": 1.0, "l_um": 4.0, "count": 1})
+
+
+def short_plates(data):
+    data["coupling"]["plate"]["l_um"] = 3.0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (rhigh_segment, "gyrator.rf has a rhigh segment; the layout draws rppd and rsil only"),
+    (short_plates, "gyrator.cc has plates 3.0 um long, too short for the n3 bar and the nfb strip"),
+])
+def test_sizes_the_generator_refuses(armgyrator, workspace, edit, message):
+    edit_design(workspace, edit)
+    result = armgyrator("layout", "gyrator", cwd=workspace)
+    assert result.returncode != 0
+    assert result.stderr.strip() == f"armgyrator layout: {message}"
+    assert not (workspace / "build").exists()

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import design, kit
+from .. import cells, design, kit
 from . import gyrator
 
 GENERATORS = {"gyrator": gyrator.build}
@@ -17,9 +17,9 @@ class LayoutError(Exception):
 
 def run(cell, root=".", timeout=600):
     """Write build/layout/CELL.tcl, run Magic on it and leave build/gds/CELL.gds."""
-    sizes = design.load(cell, root)
     if cell not in GENERATORS:
         raise design.DesignError(f"cell '{cell}' has no layout generator")
+    sizes = cells.load(root)[cell]
     rcfile = kit.magicrc()
     python = kit.klayout_python()
     for tool in ("magic", python):

@@ -1,0 +1,125 @@
+"""The op and line benches of bpf, run in ngspice on the committed netlists and held to second simulations."""
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from armgyrator import cells, kit, spice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BENCHES = REPOSITORY / "benches"
+
+# Passives follow the transistors, as in the specification's corners
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+START_UP = ("XMsup", "XMsa", "XMsb", "XMska", "XMskc")
+
+
+def netlists(root=REPOSITORY / "netlist", bias=None):
+    texts = {cell: (root / f"{cell}.spice").read_text() for cell in cells.CELLS}
+    if bias is not None:
+        texts["bias"] = bias
+    return "".join(texts.values())
+
+
+def deck(bench, process, temp, vdd, cell_text):
+    """A bench deck made runnable as signoff makes it: models, temperature, cells and the supply."""
+    sections = kit.sections(process, PASSIVES[process], PASSIVES[process])
+    title, body = bench.split("\n", 1)
+    header = (f"{title}\n.lib cornerMOSlv.lib {sections['mos']}\n.lib cornerRES.lib {sections['res']}\n"
+              f".lib cornerCAP.lib {sections['cap']}\n.temp {temp}\n{cell_text}")
+    return header + body.replace("{vdd}", f"{vdd:g}")
+
+
+def run(name, process, temp, folder, vdd=1.2, cell_text=None, names=None):
+    bench = (BENCHES / f"{name}.sp").read_text()
+    text = deck(bench, process, temp, vdd, cell_text or netlists())
+    found = spice.run(text, folder, name=f"{name}.sp")
+    return spice.values(found.log, names)
+
+
+# Deck assembly
+
+def test_deck_fills_the_supply_and_models():
+    text = deck("* title\nvdd vdd 0 {vdd}\n.end\n", "ss", 85, 1.08, "* cells\n")
+    assert text.splitlines()[0] == "* title"
+    assert "vdd vdd 0 1.08" in text
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerRES.lib res_wcs" in text
+    assert ".temp 85" in text and "{vdd}" not in text
+
+
+def test_deck_refuses_an_unknown_process():
+    with pytest.raises(KeyError):
+        deck("* title\n.end\n", "nokit", 27, 1.2, "")
+
+
+# Line regulation against two operating points
+
+def test_line_figure_against_two_operating_points(tmp_path):
+    """The line bench's movement of vddf at ss_85c, the corner that moves most, against vddf from two
+    separate .op runs at the ends of the sweep."""
+    line = run("line", "ss", 85, tmp_path / "line", names=("vddf_line_mv", "vddf_low_v", "vddf_high_v"))
+    ends = [run("op", "ss", 85, tmp_path / f"op{vdd}", vdd=vdd, names=("vddf_v",))["vddf_v"]
+            for vdd in (1.08, 1.32)]
+    moved_mv = (ends[1] - ends[0]) * 1e3
+    assert moved_mv > 0, "vddf falls as vdd rises"
+    assert line["vddf_line_mv"] == pytest.approx(moved_mv, rel=0.02)
+    assert line["vddf_low_v"] == pytest.approx(ends[0], abs=1e-4)
+    assert line["vddf_high_v"] == pytest.approx(ends[1], abs=1e-4)
+
+
+# Temperature coefficient of vddf
+
+def coefficient(low, high):
+    return (high - low) / 85.0
+
+
+def within_share(measured, designed, share=0.2):
+    return abs(measured - designed) <= share * abs(designed)
+
+
+@pytest.mark.parametrize("measured, holds", [(1.0, True), (1.2, True), (0.8, True), (1.2001, False),
+                                             (0.7999, False), (-1.0, False)])
+def test_coefficient_share_at_its_edges(measured, holds):
+    assert within_share(measured, 1.0) is holds
+
+
+def test_vddf_coefficient_at_tt_against_the_design(tmp_path):
+    """vddf at 0 C and 85 C at tt and 1.2 V against the coefficient that the sizer designed."""
+    levels = json.loads((REPOSITORY / "design" / "bpf.json").read_text())["rail"]["vddf_v"]
+    designed = coefficient(levels["tt_0c 1.2 V"], levels["tt_85c 1.2 V"])
+    measured = coefficient(*(run("op", "tt", temp, tmp_path / f"tt{temp}", names=("vddf_v",))["vddf_v"]
+                             for temp in (0, 85)))
+    assert designed > 0
+    assert within_share(measured, designed), f"{measured * 1e3:+.3f} mV/K against {designed * 1e3:+.3f} mV/K"
+
+
+# Start-up
+
+def without_start_up(text):
+    kept = [line for line in text.splitlines() if line.split()[:1] not in ([name] for name in START_UP)]
+    assert len(text.splitlines()) - len(kept) == len(START_UP), "the start-up devices were not all found"
+    return "\n".join(kept) + "\n"
+
+
+def test_start_up_removal_takes_out_every_device():
+    bias = (REPOSITORY / "netlist" / "bias.spice").read_text()
+    stripped = without_start_up(bias)
+    assert not any(re.match(rf"{name}\s", line) for line in stripped.splitlines() for name in START_UP)
+    with pytest.raises(AssertionError):
+        without_start_up(stripped)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ngspice's operating point reaches the working state "
+                   "without the start-up devices (2.86 mA at tt 27 C), also from a .nodeset of the bias's off "
+                   "state and with source stepping alone, so the op bench cannot show a missing start-up")
+def test_block_without_start_up_draws_no_current(tmp_path):
+    """With the start-up circuit cut out of a copy of the bias, the op bench finds the block off."""
+    names = ("idd_ma", "vddf_v")
+    intact = run("op", "tt", 27, tmp_path / "intact", names=names)
+    bias = without_start_up((REPOSITORY / "netlist" / "bias.spice").read_text())
+    dead = run("op", "tt", 27, tmp_path / "dead", cell_text=netlists(bias=bias), names=names)
+    assert intact["idd_ma"] > 2.0
+    assert dead["idd_ma"] < 0.05, f"the block draws {dead['idd_ma']:.3f} mA without its start-up"

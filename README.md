@@ -6,17 +6,18 @@ bandpass filter of 'Frequency-Tunable Bandpass Filter Design Using Active
 Inductor' (sections 2 and 3). It writes the netlists and the layout of the
 filter block `bpf`, and signs the block off with `signoff` after extraction.
 
-The first cell built is the gyrator, the filter's active inductor, with
-starting sizes (see `doc/gyrator.rst`). The device tables of both lv
-transistors over corners (`doc/tables.rst`), the paper's equations with
-their errata (`doc/paper_comparison.rst`) and the nodal model of the
-inductor, scored against ngspice on a grid (`doc/models.rst`), are in place
-for the sizer. The sizer writes the filter's design `design/bpf.json` and
-checks it in ngspice (`doc/sizer.rst`). The tank runs from a regulated rail
-`vddf` whose reference sums a constant-gm and a CTAT current, and its Q is
-trimmed by a current DAC in M1's load mirror. The committed design does not
-yet meet its rows over the band. The rest of the filter and the LNA come
-next.
+The device tables of both lv transistors over corners (`doc/tables.rst`),
+the paper's equations with their errata (`doc/paper_comparison.rst`) and the
+nodal model of the inductor, scored against ngspice on a grid
+(`doc/models.rst`), feed the sizer. The sizer writes the filter's design
+`design/bpf.json` and checks it in ngspice (`doc/sizer.rst`). The tank runs
+from a regulated rail `vddf` whose reference sums a constant-gm and a CTAT
+current, and its Q is trimmed by a current DAC in M1's load mirror. The
+committed design does not yet meet its rows over the band. Every cell of the
+block is rendered from that design, and the op and line benches run at
+schematic level (`doc/bpf.rst`). Only the gyrator is laid out
+(`doc/gyrator.rst`). The ac bench, the stability and supply benches, the
+rest of the layout and the LNA come next.
 `signoff/pending` lists every item that is not built or not met.
 
 ## Use
@@ -55,8 +56,8 @@ the project never edits.
 
 | command | does |
 |---|---|
-| `armgyrator netlist CELL [--into DIR]` | writes `netlist/CELL.spice` from `design/CELL.json` |
-| `armgyrator layout CELL` | writes `build/layout/CELL.tcl` and `build/gds/CELL.gds` |
+| `armgyrator netlist bpf [--into DIR]` | writes `netlist/CELL.spice` for every cell of the block from `design/bpf.json` |
+| `armgyrator layout CELL` | writes `build/layout/CELL.tcl` and `build/gds/CELL.gds` from the cell's sizes in `design/bpf.json` (the gyrator only) |
 | `armgyrator tables [-j N]` | writes `tables/sg13_lv_nmos.npz` and `tables/sg13_lv_pmos.npz` for every corner |
 | `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
 | `armgyrator lq-grid [-j N]` | scores the nodal model and equations (7) and (8) on `tests/cases/lq_grid.csv` against ngspice, prints every miss, fails below 80% |
@@ -69,6 +70,6 @@ the project never edits.
 | `make check-guard` | runs the guard-ring check on `build/gds/gyrator.gds` |
 | `make faults` | runs the planted faults through `signoff` |
 
-Committed netlists, tables and the sizer's design and check are generated files. Edit the design file
-and run `make netlist`, or run `make tables` after a change of the kit or of
+Committed netlists, tables and the sizer's design and check are generated files. Run the sizer
+(`make size`) and then `make netlist`, or run `make tables` after a change of the kit or of
 the characterisation, never edit the files themselves.
