@@ -245,7 +245,8 @@ def ca_bank(d):
         raise CellError(f"bpf.bank has {units} units, {len(b['counts'])} counts and {len(b['switches'])} switches, "
                         f"not 3 of each")
     return {"fixed": plate(b["fixed"], "bank.fixed", b["fixed_count"]),
-            "units": [plate(unit, f"bank.units.{i}", count) for i, (unit, count) in enumerate(zip(b["units"], b["counts"]))],
+            "units": [plate(unit, f"bank.units.{i}", count)
+                      for i, (unit, count) in enumerate(zip(b["units"], b["counts"]))],
             "switches": [mos(s, f"bank.switches.{i}") for i, s in enumerate(b["switches"])],
             "hold": bar(b["hold"], "bank.hold")}
 
@@ -257,7 +258,8 @@ def rx_ladder(d):
     return {"base": segments(r["base"], "rx_ladder.base"), "across": segment(r["across"], "rx_ladder.across"),
             "steps": segments(r["steps"], "rx_ladder.steps"),
             "switches": [mos(s, f"rx_ladder.switches.{i}") for i, s in enumerate(r["switches"])],
-            "tie": bar(r["tie"], "rx_ladder.tie"), "cin": plate(d["cin"], "cin"), "inverter_n": fixed(INVERTER_N), "inverter_p": fixed(INVERTER_P)}
+            "tie": bar(r["tie"], "rx_ladder.tie"), "cin": plate(d["cin"], "cin"),
+            "inverter_n": fixed(INVERTER_N), "inverter_p": fixed(INVERTER_P)}
 
 
 def load_diode(d):

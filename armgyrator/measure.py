@@ -151,3 +151,17 @@ def loaded(g, x):
     if total <= 0:
         raise MeasureError(f"x + g = {total:.4g}: the tank has net gain and no loaded Q")
     return 1 / total, x / total
+
+
+def unity_hz(frequency_hz, gain):
+    """The first frequency where a gain's magnitude falls through 1, by log interpolation."""
+    frequency, values = _samples(frequency_hz, gain, "gain")
+    magnitude = np.abs(values)
+    if np.any(magnitude <= 0):
+        raise MeasureError("the gain is zero at some point")
+    for k in range(1, len(magnitude)):
+        if magnitude[k - 1] >= 1 > magnitude[k]:
+            a, b = math.log(magnitude[k - 1]), math.log(magnitude[k])
+            share = a / (a - b)
+            return math.exp(math.log(frequency[k - 1]) + share * math.log(frequency[k] / frequency[k - 1]))
+    raise MeasureError(f"the gain does not fall through 1 between {frequency[0]:.4g} and {frequency[-1]:.4g} Hz")

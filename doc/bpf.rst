@@ -118,7 +118,9 @@ ff_85c  4284
 ======  ===============
 
 The sizer gives the damping limit at ss_0c only, so the higher figures at
-ff are not held to a limit here.
+ff are not held to a limit here. ``tests/test_benches.py`` holds the figure
+at ss_0c between the two limits and against gm / (2 pi Cm) from the sense
+device's gm and the Miller plates at the corner, within 15%.
 
 Op and line at schematic level
 ------------------------------
@@ -184,5 +186,6 @@ miss, and the supply-ramp bench is the witness that remains to be built.
 Time
 ----
 
-Each bench runs the six corners in a few seconds: the op bench took 6.9 s
-and the line bench 10.4 s of processor time in ``signoff sim``.
+Each bench runs the six corners in a few seconds. In ``signoff sim`` the op
+bench took 6.2 s and the line bench 10.4 s of processor time (user and
+system), 0.10 and 0.17 core-minutes.

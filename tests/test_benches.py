@@ -1,49 +1,31 @@
 """The op and line benches of bpf, run in ngspice on the committed netlists and held to second simulations."""
 
 import json
+import math
 import re
 from pathlib import Path
 
 import pytest
 
-from armgyrator import cells, kit, spice
+from armgyrator import benches, cells, measure, passives, spice
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-BENCHES = REPOSITORY / "benches"
-
-# Passives follow the transistors, as in the specification's corners
-PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 START_UP = ("XMsup", "XMsa", "XMsb", "XMska", "XMskc")
 
 
-def netlists(root=REPOSITORY / "netlist", bias=None):
-    texts = {cell: (root / f"{cell}.spice").read_text() for cell in cells.CELLS}
-    if bias is not None:
-        texts["bias"] = bias
-    return "".join(texts.values())
-
-
-def deck(bench, process, temp, vdd, cell_text):
-    """A bench deck made runnable as signoff makes it: models, temperature, cells and the supply."""
-    sections = kit.sections(process, PASSIVES[process], PASSIVES[process])
-    title, body = bench.split("\n", 1)
-    header = (f"{title}\n.lib cornerMOSlv.lib {sections['mos']}\n.lib cornerRES.lib {sections['res']}\n"
-              f".lib cornerCAP.lib {sections['cap']}\n.temp {temp}\n{cell_text}")
-    return header + body.replace("{vdd}", f"{vdd:g}")
+def netlists(bias=None):
+    return benches.netlists(REPOSITORY, {"bias": bias} if bias else None)
 
 
 def run(name, process, temp, folder, vdd=1.2, cell_text=None, names=None):
-    bench = (BENCHES / f"{name}.sp").read_text()
-    text = deck(bench, process, temp, vdd, cell_text or netlists())
-    found = spice.run(text, folder, name=f"{name}.sp")
-    return spice.values(found.log, names)
+    return benches.run(name, process, temp, folder, names, vdd=vdd, cell_text=cell_text, root=REPOSITORY)
 
 
 # Deck assembly
 
 def test_deck_fills_the_supply_and_models():
-    text = deck("* title\nvdd vdd 0 {vdd}\n.end\n", "ss", 85, 1.08, "* cells\n")
+    text = benches.deck("* title\nvdd vdd 0 {vdd}\n.end\n", "ss", 85, 1.08, "* cells\n")
     assert text.splitlines()[0] == "* title"
     assert "vdd vdd 0 1.08" in text
     assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerRES.lib res_wcs" in text
@@ -52,7 +34,7 @@ def test_deck_fills_the_supply_and_models():
 
 def test_deck_refuses_an_unknown_process():
     with pytest.raises(KeyError):
-        deck("* title\n.end\n", "nokit", 27, 1.2, "")
+        benches.deck("* title\n.end\n", "nokit", 27, 1.2, "")
 
 
 # Line regulation against two operating points
@@ -123,3 +105,26 @@ def test_block_without_start_up_draws_no_current(tmp_path):
     dead = run("op", "tt", 27, tmp_path / "dead", cell_text=netlists(bias=bias), names=names)
     assert intact["idd_ma"] > 2.0
     assert dead["idd_ma"] < 0.05, f"the block draws {dead['idd_ma']:.3f} mA without its start-up"
+
+
+# Servo
+
+SERVO_DECK = REPOSITORY / "doc" / "studies" / "servo_unity.sp"
+
+
+def test_servo_unity_gain_against_gm_over_miller_capacitor(tmp_path):
+    """At ss_0c, where the damping rule binds, the servo's unity gain against gm / (2 pi Cm) from its sense
+    device's gm and the Miller plates at the corner, and within the window of settling and damping."""
+    text = benches.deck(SERVO_DECK.read_text(), "ss", 0, 1.2, netlists())
+    found = spice.run(text, tmp_path / "servo", name="servo.sp")
+    gm = spice.values(found.log, ("pair_gm_us",))["pair_gm_us"] * 1e-6
+    columns = spice.wrdata(tmp_path / "servo" / "servo.dat", ("gain",), 101)
+    unity = measure.unity_hz(columns["scale"], columns["gain"])
+
+    miller = cells.load(REPOSITORY)["servo"]["miller"]
+    farad = miller["count"] * passives.cmim(miller["w_um"], miller["l_um"], "wcs", 0.0)
+    assert unity == pytest.approx(gm / (2 * math.pi * farad), rel=0.15)
+
+    servo = json.loads((REPOSITORY / "design" / "bpf.json").read_text())["worst"]["servo"]
+    assert servo["where"] == "ss_0c"
+    assert servo["limit"] <= unity <= servo["value"], f"{unity:.0f} Hz"

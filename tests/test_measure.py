@@ -235,3 +235,36 @@ def test_loaded_just_past_zero():
     for g in (-0.07, -0.0701):
         with pytest.raises(measure.MeasureError, match="net gain"):
             measure.loaded(g, X)
+
+
+# Unity gain
+
+def test_unity_of_an_integrator():
+    frequency = np.logspace(1, 6, 101)
+    assert measure.unity_hz(frequency, 2000.0 / frequency) == pytest.approx(2000.0, rel=1e-9)
+
+
+def test_unity_takes_the_first_fall_through_one():
+    frequency = np.array([10.0, 100.0, 1e3, 1e4, 1e5])
+    first = 10 * 10 ** (1 / (1 + math.log10(2)))
+    assert measure.unity_hz(frequency, [10.0, 0.5, 4.0, 0.1, 0.01]) == pytest.approx(first, rel=1e-9)
+    assert measure.unity_hz(frequency, [10.0, 10.0, 4.0, 0.5, 0.01]) < 1e4
+
+
+@pytest.mark.parametrize("gain, reason", [
+    ([0.5, 0.4, 0.3], "does not fall through 1"),
+    ([3.0, 2.0, 1.5], "does not fall through 1"),
+    ([2.0, float("nan"), 0.5], "non-finite"),
+    ([2.0, 0.0, 0.5], "zero"),
+])
+def test_unity_refuses_a_gain_that_cannot_be_read(gain, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.unity_hz([10.0, 100.0, 1000.0], gain)
+
+
+def test_unity_just_either_side_of_one():
+    frequency = [10.0, 100.0, 1000.0]
+    share = math.log(1.001) / (math.log(1.001) - math.log(0.999))
+    assert measure.unity_hz(frequency, [1.001, 0.999, 0.5]) == pytest.approx(10 * 10 ** share, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.unity_hz(frequency, [0.999, 0.99, 0.5])

@@ -5,13 +5,9 @@ Each variant edits a copy of the committed netlist/bias.spice, and the line benc
 """
 
 import re
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tests"))
-
-from armgyrator import spice  # noqa: E402
-from test_benches import BENCHES, deck, netlists  # noqa: E402
+from armgyrator import benches, spice
 
 CORNERS = [("tt", 0), ("tt", 85), ("ss", 0), ("ss", 85), ("ff", 0), ("ff", 85)]
 RUNS = Path("build") / "studies" / "reference_line"
@@ -78,15 +74,15 @@ VARIANTS = {"as drawn": lambda text: text, "outputs cascoded": cascoded_outputs,
 
 
 def main():
-    bench = (BENCHES / "line.sp").read_text()
+    bench = (benches.BENCHES / "line.sp").read_text()
     bias = Path("netlist/bias.spice").read_text()
     for label, change in VARIANTS.items():
-        cells = netlists(bias=change(bias))
+        cells = benches.netlists(replaced={"bias": change(bias)})
         figures = []
         for process, temp in CORNERS:
             folder = RUNS / f"{label.replace(' ', '_')}_{process}_{temp}"
             try:
-                run = spice.run(deck(bench, process, temp, 1.2, cells), folder, name="line.sp")
+                run = spice.run(benches.deck(bench, process, temp, 1.2, cells), folder, name="line.sp")
                 found = spice.values(run.log, NAMES)
                 figures.append(f"{process}_{temp}c {found['vddf_v']:.4f} V {found['vddf_line_mv']:.1f} mV")
             except spice.SpiceError as err:
