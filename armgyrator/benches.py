@@ -6,10 +6,16 @@ do the same from the committed netlists, so that a test can hold a bench's figur
 
 from pathlib import Path
 
-from . import cells, kit, spice
+import numpy as np
+
+from . import cells, kit, measure, spice
 
 BENCHES = Path("benches")
 NETLISTS = Path("netlist")
+
+# The servo's study deck, and its sweep of 20 points a decade from 10 Hz to 1 MHz
+SERVO_DECK = Path("doc") / "studies" / "servo_unity.sp"
+SERVO_POINTS = 101
 
 # Passives follow the transistors, as in the specification's corners
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
@@ -40,3 +46,13 @@ def run(name, process, temp, folder, names, vdd=1.2, cell_text=None, root="."):
     text = deck(bench, process, temp, vdd, cell_text or netlists(root))
     found = spice.run(text, folder, name=f"{name}.sp")
     return spice.values(found.log, names)
+
+
+def servo_gain(process, temp, folder, root="."):
+    """The servo's unity-gain frequency in Hz in the whole block at a corner and 1.2 V, and its sense
+    device's gm in uS, from the study deck."""
+    text = deck((Path(root) / SERVO_DECK).read_text(), process, temp, 1.2, netlists(root, {"bpf": ""}))
+    found = spice.run(text, folder, name="servo.sp")
+    gm = spice.values(found.log, ("pair_gm_us",))["pair_gm_us"]
+    columns = spice.wrdata(Path(folder) / "servo.dat", ("gain",), SERVO_POINTS)
+    return measure.unity_hz(np.array(columns["scale"]), np.array(columns["gain"])), gm

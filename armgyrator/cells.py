@@ -9,9 +9,12 @@ are drawn here from those sizes and a few fixed devices.
 
 import json
 import math
+import os
 from pathlib import Path
 
-from . import design, passives
+
+from . import design, netlist, passives
+from . import filter as tank_model
 from .design import DesignError
 
 DESIGN_FILE = Path("design") / "bpf.json"
@@ -62,6 +65,7 @@ STARTUP_KICK = (2.0, 1.0, 1)
 DAC_UNIT = (2.0, 4.0, 1)             # one LSB of the Q DAC
 DAC_SWITCH = (2.0, 0.13, 1)
 DAC_REFERENCE_UA = 10.0              # from the bias into the DAC's diode
+LOAD_DIODE_FINGERS = 2               # of M1's load, in its mirror's diode
 
 # The servo: a PMOS pair under a PMOS tail, an NMOS mirror, and an NMOS gain stage with a PMOS load, so
 # that its output reaches within a few mV of vdd. The tail's tens of nA set the integrator's gm.
@@ -210,23 +214,17 @@ def plate(entry, where, count=1):
 
 def plates(farad):
     """Equal square cmim plates of about farad at typ and 27 C: {w_um, l_um, count}."""
-    low, high = design.LIMITS["cmim"]["w_um"]
-    largest = passives.cmim(high, high, "typ", 27.0)
-    count = max(1, math.ceil(farad / largest))
-    side = max(low, min(high, design.to_grid(math.sqrt(farad / count / passives.cap_carea["typ"]))))
-    return {"w_um": side, "l_um": side, "count": count}
+    found, count = tank_model.plates(farad)
+    return {"w_um": found.w_um, "l_um": found.l_um, "count": count}
 
 
 def bar_of(kind, ohm, w_um, where):
     """Equal bars of one kind in series that make about ohm at typ and 27 C."""
-    length = passives.length_for(kind, w_um, ohm) if ohm > 0 else 0.0
-    count = max(1, math.ceil(length / design.LIMITS["rppd"]["l_um"][1]))
-    if count > 1:
-        length = passives.length_for(kind, w_um, ohm / count)
-    length = design.to_grid(length)
-    if not _drawable("rppd", w_um, length):
-        raise CellError(f"{where} needs a {kind} bar of {ohm:.4g} ohm, {length} um long, which cannot be drawn")
-    return {"kind": kind, "w_um": w_um, "l_um": length, "count": count}
+    try:
+        found = tank_model.bar(kind, ohm, w_um)
+    except tank_model.FilterError as err:
+        raise CellError(f"{where}: {err}") from None
+    return {"kind": found.kind, "w_um": found.w_um, "l_um": found.l_um, "count": found.count}
 
 
 # Cells
@@ -263,9 +261,9 @@ def rx_ladder(d):
 
 
 def load_diode(d):
-    """The diode of M1's load mirror, two fingers of the load."""
+    """The diode of M1's load mirror, LOAD_DIODE_FINGERS fingers of the load."""
     load = d["gyrator"]["load"]
-    return scaled(load, 2 / load["fingers"], "bias.load_diode")
+    return scaled(load, LOAD_DIODE_FINGERS / load["fingers"], "bias.load_diode")
 
 
 def q_dac(d):
@@ -283,7 +281,7 @@ def q_dac(d):
 def lsb_current_ua(d):
     """One LSB of the load diode's reference at tt, 27 C: 1% of I1 over the mirror's ratio."""
     load = d["gyrator"]["load"]
-    return d["currents_ma"]["i1"] * 1e3 * d["q_dac"]["lsb"] * 2 / load["fingers"]
+    return d["currents_ma"]["i1"] * 1e3 * d["q_dac"]["lsb"] * LOAD_DIODE_FINGERS / load["fingers"]
 
 
 def cell_current_ua(d):
@@ -377,3 +375,35 @@ def load(root="."):
         return {cell: BUILDERS[cell](d) for cell in CELLS}
     except DesignError as err:
         raise CellError(f"design file {Path(root) / DESIGN_FILE}: {err}") from None
+
+
+# Netlists
+
+def render(root="."):
+    """Every cell of bpf rendered from design/bpf.json, by cell."""
+    sizes = load(root)
+    return {cell: netlist.render(f"cells/{cell}.spice.j2", sizes[cell]) for cell in CELLS}
+
+
+def write(block, root=".", into="netlist"):
+    """Write netlist/CELL.spice for every cell of the block. Every cell is rendered and every file staged
+    beside its target before the first one is replaced, so a fault leaves the earlier netlists in place."""
+    if block != "bpf":
+        raise CellError(f"the netlists are drawn for the block bpf only, not '{block}'")
+    rendered = render(root)
+    folder = Path(root) / into
+    staged = []
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell, text in rendered.items():
+            path = folder / f"{cell}.spice"
+            if path.exists() and not path.is_file():
+                raise IsADirectoryError(21, "Is not a file", str(path))
+            staged.append((netlist.stage(path, text), path))
+    except OSError as err:
+        for temporary, _ in staged:
+            os.unlink(temporary)
+        raise CellError(f"cannot write the netlists into {err.filename or folder}: {err.strerror}") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)
+    return [path for _, path in staged]

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__, filter as tank_model, lq_grid, measure, nodal, regulator, spice
+from . import __version__, cells, filter as tank_model, lq_grid, measure, nodal, regulator, spice
 from .netlist import environment, write_atomic
 
 CHECK_FILE = Path("design") / "bpf.check.csv"
@@ -36,7 +36,7 @@ BIAS_STEPS = lq_grid.BIAS_STEPS
 SERVO = {"gain": 1000.0, "high": 1.4}
 
 # The reference diode of M1's load mirror
-DIODE_FINGERS = 2
+DIODE_FINGERS = cells.LOAD_DIODE_FINGERS
 
 # How far M1's mirrored current may sit from the model's before the bench counts as broken
 MIRROR_TOLERANCE = 0.1

@@ -3,12 +3,12 @@
 import argparse
 import sys
 
-from . import (bias, check, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal, paper_study,
-               passives, sizer, spice, switches, tables)
+from . import (bias, cells, check, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal,
+               paper_study, passives, sizer, spice, switches, tables)
 
 
 def _netlist(args):
-    paths = netlist.write(args.block, into=args.into)
+    paths = cells.write(args.block, into=args.into)
     print(f"wrote {', '.join(str(path) for path in paths)}")
 
 

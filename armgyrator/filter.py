@@ -141,6 +141,18 @@ def bar(kind, ohm, w_um=None):
     return Segment(kind, width, design.to_grid(length), count)
 
 
+PLATE_MIN_UM, PLATE_MAX_UM = design.LIMITS["cmim"]["w_um"]
+
+
+def plates(farad):
+    """Equal square cmim plates that make about the given capacitance at typ and 27 C: (plate, count)."""
+    largest = passives.cmim(PLATE_MAX_UM, PLATE_MAX_UM, "typ", 27.0)
+    count = max(1, math.ceil(farad / largest))
+    side = math.sqrt(farad / count / passives.cap_carea["typ"])
+    side = max(PLATE_MIN_UM, min(PLATE_MAX_UM, design.to_grid(side)))
+    return nodal.Plate(side, side), count
+
+
 def _resistor(segment, section, temp):
     one = passives.resistor(segment.kind, segment.w_um, segment.l_um, section, temp)
     n = segment.count

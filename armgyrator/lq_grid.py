@@ -19,7 +19,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from . import __version__, design, kit, nodal, spice, tables
-from .netlist import environment, write_atomic
+from .netlist import environment, render, write_atomic
 
 GRID_FILE = Path("tests") / "cases" / "lq_grid.csv"
 RUNS_FOLDER = Path("build") / "lq_grid"
@@ -210,8 +210,8 @@ def _subckt(circuit):
     sizes = {"m1": circuit.m1, "m2": circuit.m2,
              "rf": [{"kind": "rppd", "w_um": circuit.rf.w_um, "l_um": circuit.rf.l_um, "count": 1}],
              "cc": {"w_um": circuit.cc.w_um, "l_um": circuit.cc.l_um, "count": 1}}
-    text = environment(trim=True).get_template("cells/gyrator.spice.j2").render(**sizes)
-    return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+    text = render("cells/gyrator.spice.j2", sizes)
+    return "\n".join(line for line in text.splitlines() if not line.startswith("*"))
 
 
 def bench(point, corner, op, supply=False, tank=None):

@@ -296,16 +296,7 @@ def _bias_device(current_a, targets):
     return nodal.Mos(count * finger, targets["gyrator.bias_l_um"], count)
 
 
-PLATE_MIN_UM, PLATE_MAX_UM = design.LIMITS["cmim"]["w_um"]
-
-
-def _plates(farad):
-    """Equal square cmim plates that make about the given capacitance at typ and 27 C: (plate, count)."""
-    largest = passives.cmim(PLATE_MAX_UM, PLATE_MAX_UM, "typ", 27.0)
-    count = max(1, math.ceil(farad / largest))
-    side = math.sqrt(farad / count / passives.cap_carea["typ"])
-    side = max(PLATE_MIN_UM, min(PLATE_MAX_UM, design.to_grid(side)))
-    return nodal.Plate(side, side), count
+_plates = tank_model.plates
 
 
 @dataclass(frozen=True)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from armgyrator import benches, cells, measure, passives, spice
+from armgyrator import benches, cells, passives
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -109,17 +109,12 @@ def test_block_without_start_up_draws_no_current(tmp_path):
 
 # Servo
 
-SERVO_DECK = REPOSITORY / "doc" / "studies" / "servo_unity.sp"
-
 
 def test_servo_unity_gain_against_gm_over_miller_capacitor(tmp_path):
     """At ss_0c, where the damping rule binds, the servo's unity gain against gm / (2 pi Cm) from its sense
     device's gm and the Miller plates at the corner, and within the window of settling and damping."""
-    text = benches.deck(SERVO_DECK.read_text(), "ss", 0, 1.2, netlists())
-    found = spice.run(text, tmp_path / "servo", name="servo.sp")
-    gm = spice.values(found.log, ("pair_gm_us",))["pair_gm_us"] * 1e-6
-    columns = spice.wrdata(tmp_path / "servo" / "servo.dat", ("gain",), 101)
-    unity = measure.unity_hz(columns["scale"], columns["gain"])
+    unity, gm_us = benches.servo_gain("ss", 0, tmp_path / "servo", root=REPOSITORY)
+    gm = gm_us * 1e-6
 
     miller = cells.load(REPOSITORY)["servo"]["miller"]
     farad = miller["count"] * passives.cmim(miller["w_um"], miller["l_um"], "wcs", 0.0)

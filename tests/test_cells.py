@@ -17,6 +17,8 @@ from armgyrator import cells, passives
 from armgyrator.design import GRID_UM
 from test_netlist import (DESIGN, NMOS, OWN_CELLS, PMOS, REPOSITORY, chain, dac_bits, edit, inverter, parse, render,
                           step_switches, walk)
+# The netlists rendered once for this module too, by the fixtures of test_netlist
+from test_netlist import netlists, rendered  # noqa: F401
 
 # Divider taps against the design, as a share of the aim
 TAP_TOLERANCE = 0.01
@@ -25,16 +27,6 @@ TAP_TOLERANCE = 0.01
 @pytest.fixture(scope="module")
 def design():
     return json.loads((REPOSITORY / DESIGN).read_text())
-
-
-@pytest.fixture(scope="module")
-def rendered(armgyrator, tmp_path_factory):
-    return render(armgyrator, tmp_path_factory.mktemp("rendered"))
-
-
-@pytest.fixture(scope="module")
-def netlists(rendered):
-    return {cell: parse(text) for cell, text in rendered.items()}
 
 
 # Device checks
