@@ -6,6 +6,7 @@ ARMGYRATOR = $(PYTHON) -m armgyrator
 INSTALLED = $(VENV)/installed
 CELLS = gyrator
 BLOCKS = bpf
+BENCHES = ac
 JOBS ?= 2
 
 .PHONY: all setup netlist build-netlist layout tables check-tables lq-grid size check-size bench-sizer check-guard \
@@ -23,13 +24,15 @@ $(INSTALLED): requirements.txt pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --no-deps --editable .
 	touch $@
 
-# Committed schematic netlists
+# Committed schematic netlists and generated benches
 netlist: $(INSTALLED)
 	for block in $(BLOCKS); do $(ARMGYRATOR) netlist $$block || exit 1; done
+	for bench in $(BENCHES); do $(ARMGYRATOR) bench $$bench || exit 1; done
 
 # Fresh copies for the [[rebuilt]] comparison
 build-netlist: $(INSTALLED)
 	for block in $(BLOCKS); do $(ARMGYRATOR) netlist $$block --into build/netlist || exit 1; done
+	for bench in $(BENCHES); do $(ARMGYRATOR) bench $$bench --into build/benches || exit 1; done
 
 layout: $(INSTALLED)
 	for cell in $(CELLS); do $(ARMGYRATOR) layout $$cell || exit 1; done

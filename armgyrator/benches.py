@@ -4,13 +4,18 @@ signoff supplies a bench deck with the corner's models, temperature and supply a
 do the same from the committed netlists, so that a test can hold a bench's figure to a second simulation.
 """
 
+import math
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, kit, measure, spice
+from . import cells, kit, measure, netlist, sizer, spice
+from .cells import CellError
 
 BENCHES = Path("benches")
+CONFIG = Path("signoff") / "bpf.toml"
 NETLISTS = Path("netlist")
 
 # The servo's study deck, and its sweep of 20 points a decade from 10 Hz to 1 MHz
@@ -19,6 +24,21 @@ SERVO_POINTS = 101
 
 # Passives follow the transistors, as in the specification's corners
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+# The generated benches
+GENERATED = ("ac",)
+
+# The ac bench's source, load and open input, as in the sizer's tank model
+AC = {"source_ohm": 50, "load": "50f", "open_ohm": "1e9",
+      # g is read on one sweep that holds every code's resonance at every process
+      "g_points": 97, "g_start": "1.2e9", "g_stop": "3.6e9", "g_centre": "2.4e9",
+      # The Rx search's window about the resonance, in steps of 0.5%
+      "rx_points": 61, "rx_span": 0.15,
+      # The rows' sweep, then a fine window at its peak in steps of 0.25%
+      "wide_points": 100, "wide_start": "0.5e9", "wide_stop": "10e9", "fine_points": 161, "fine_span": 0.2}
+
+# The search's share of the gain row, so that one margin of Q and one of gain weigh alike
+GAIN_SPAN_DB = 3.0
 
 
 def netlists(root=".", replaced=None):
@@ -40,11 +60,29 @@ def deck(bench, process, temp, vdd, cell_text):
     return f"{title}\n{header(process, temp)}{cell_text}" + body.replace("{vdd}", f"{vdd:g}")
 
 
-def run(name, process, temp, folder, names, vdd=1.2, cell_text=None, root="."):
-    """Run benches/NAME.sp at a corner and return the named figures it prints."""
-    bench = (Path(root) / BENCHES / f"{name}.sp").read_text()
+def may_fail(name, root="."):
+    """The measures that the bench's entry in signoff/bpf.toml lets fail."""
+    path = Path(root) / CONFIG
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise CellError(f"cannot read {path}: {err}") from None
+    entries = [entry for entry in config.get("bench", []) if entry.get("name") == name]
+    if len(entries) != 1:
+        raise CellError(f"{path} has {len(entries)} benches named '{name}', not 1")
+    return tuple(entries[0].get("may_fail", ()))
+
+
+def simulate(name, process, temp, folder, vdd=1.2, cell_text=None, root=".", bench=None):
+    """Run benches/NAME.sp, or the bench text given, at a corner; return the run."""
+    bench = bench if bench is not None else (Path(root) / BENCHES / f"{name}.sp").read_text()
     text = deck(bench, process, temp, vdd, cell_text or netlists(root))
-    found = spice.run(text, folder, name=f"{name}.sp")
+    return spice.run(text, folder, name=f"{name}.sp", may_fail=may_fail(name, root))
+
+
+def run(name, process, temp, folder, names, vdd=1.2, cell_text=None, root="."):
+    """Run benches/NAME.sp at a corner and return the named figures it prints once."""
+    found = simulate(name, process, temp, folder, vdd=vdd, cell_text=cell_text, root=root)
     return spice.values(found.log, names)
 
 
@@ -56,3 +94,73 @@ def servo_gain(process, temp, folder, root="."):
     gm = spice.values(found.log, ("pair_gm_us",))["pair_gm_us"]
     columns = spice.wrdata(Path(folder) / "servo.dat", ("gain",), SERVO_POINTS)
     return measure.unity_hz(np.array(columns["scale"]), np.array(columns["gain"])), gm
+
+
+def _code(value, codes, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < codes:
+        raise CellError(f"{where} is not a code from 0 to {codes - 1}: {value!r}")
+    return value
+
+
+def trim_table(data, process="tt"):
+    """The one aim of g and the process's Q and Rx codes for each Ca code, from a checked design file."""
+    ca_codes = 2 ** len(data["bank"]["units"])
+    q_codes = 2 ** data["q_dac"]["bits"]
+    rx_codes = 2 ** len(data["rx_ladder"]["steps"])
+    aims, trim = data["aims"], data["trim"]
+    if not isinstance(aims, dict) or sorted(aims) != sorted(str(ca) for ca in range(ca_codes)):
+        raise CellError(f"aims must name every Ca code from 0 to {ca_codes - 1} once")
+    if not isinstance(trim, dict) or not isinstance(trim.get(process), list):
+        raise CellError(f"trim has no table for the process {process}")
+    rows = {}
+    for index, entry in enumerate(trim[process]):
+        where = f"trim.{process}.{index}"
+        if not isinstance(entry, dict):
+            raise CellError(f"{where} is not an object")
+        ca = _code(entry.get("ca"), ca_codes, f"{where}.ca")
+        if ca in rows:
+            raise CellError(f"{where} gives Ca code {ca} a second time")
+        aim = aims[str(ca)]
+        if isinstance(aim, bool) or not isinstance(aim, (int, float)) or not math.isfinite(aim):
+            raise CellError(f"aims.{ca} is not a number: {aim!r}")
+        rows[ca] = {"ca": ca, "aim": float(aim), "q": _code(entry.get("q"), q_codes, f"{where}.q"),
+                    "rx": _code(entry.get("rx"), rx_codes, f"{where}.rx")}
+    if len(rows) != ca_codes:
+        missing = sorted(set(range(ca_codes)) - set(rows))
+        raise CellError(f"trim.{process} has no row for Ca code {missing[0]}")
+    return [rows[ca] for ca in range(ca_codes)]
+
+
+def render(name, root="."):
+    """The text of a generated bench from design/bpf.json, the targets and the specification's limits."""
+    if name not in GENERATED:
+        raise CellError(f"no generated bench is called '{name}'; there is {', '.join(GENERATED)}")
+    root = Path(root)
+    data = cells.read(root)
+    targets = sizer.read_targets(root / sizer.TARGETS_FILE)
+    limits = sizer.read_limits(root / sizer.LIMITS_FILE)
+    table = trim_table(data)
+
+    ca_bits, q_bits = len(data["bank"]["units"]), data["q_dac"]["bits"]
+    rx_bits = len(data["rx_ladder"]["steps"])
+
+    # The in-band rows sit at the limits of fc_lowest and fc_highest, 1.9 GHz and 2.3 GHz
+    values = {**AC, "table": table, "codes": 2 ** ca_bits, "ca_bits": ca_bits, "q_bits": q_bits,
+              "rx_bits": rx_bits, "q_codes": 2 ** q_bits, "rx_codes": 2 ** rx_bits,
+              "trim_temp": f"{targets['temperature.trim_c']:g}", "trim_vdd": f"{targets['supply.trim_v']:g}",
+              "q_min": f"{limits.q_min:g}", "gain_min_db": f"{limits.gain_min_db:g}",
+              "gain_span_db": f"{GAIN_SPAN_DB:g}", "band_low_hz": f"{limits.fc_lowest_max_ghz * 1e9:g}",
+              "band_high_hz": f"{limits.fc_highest_min_ghz * 1e9:g}"}
+    text = netlist.environment(trim=True).get_template(f"benches/{name}.sp.j2").render(**values)
+    return re.sub(r"\n{3,}", "\n\n", text)
+
+
+def write(name, root=".", into=BENCHES):
+    """Write benches/NAME.sp from the design, whole or not at all."""
+    path = Path(root) / into / f"{name}.sp"
+    text = render(name, root)
+    try:
+        netlist.write_atomic(path, text)
+    except OSError as err:
+        raise CellError(f"cannot write {path}: {err.strerror}") from None
+    return path

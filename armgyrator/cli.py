@@ -3,13 +3,18 @@
 import argparse
 import sys
 
-from . import (bias, cells, check, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal,
+from . import (benches, bias, cells, check, design, filter as tank_model, kit, layout, lq_grid, measure, netlist, nodal,
                paper_study, passives, sizer, spice, switches, tables)
 
 
 def _netlist(args):
     paths = cells.write(args.block, into=args.into)
     print(f"wrote {', '.join(str(path) for path in paths)}")
+
+
+def _bench(args):
+    path = benches.write(args.bench, into=args.into)
+    print(f"wrote {path}")
 
 
 def _layout(args):
@@ -84,6 +89,12 @@ def parser():
     command.add_argument("--into", default="netlist", metavar="DIR",
                          help="folder for the netlist (default netlist, CI builds into build/netlist)")
     command.set_defaults(run=_netlist)
+
+    command = commands.add_parser("bench", help="render benches/BENCH.sp from design/bpf.json")
+    command.add_argument("bench")
+    command.add_argument("--into", default="benches", metavar="DIR",
+                         help="folder for the deck (default benches, CI builds into build/benches)")
+    command.set_defaults(run=_bench)
 
     command = commands.add_parser("layout", help="write build/layout/CELL.tcl and build/gds/CELL.gds")
     command.add_argument("cell")

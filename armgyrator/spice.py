@@ -18,6 +18,7 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|could not find a valid modelname|no s
                    r"vector \S+ is not available",
                    re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*error: measure\s+(\S+)\s", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -40,8 +41,16 @@ def environment():
     return env
 
 
-def run(deck, folder, name="deck.sp"):
-    """Write deck into a fresh run folder beside the kit's .spiceinit and run ngspice on it."""
+def _voids(line, may_fail):
+    measure = FAILED_MEASURE.match(line)
+    if measure and measure.group(1).lower() in may_fail:
+        return False
+    return bool(FATAL.search(line))
+
+
+def run(deck, folder, name="deck.sp", may_fail=()):
+    """Write deck into a fresh run folder beside the kit's .spiceinit and run ngspice on it. A failed
+    measure named in may_fail, which a search expects, does not void the run."""
     if shutil.which("ngspice") is None:
         raise kit.KitError("ngspice not found")
     spiceinit = kit.spiceinit()
@@ -59,7 +68,8 @@ def run(deck, folder, name="deck.sp"):
     log = done.stdout + "\n" + done.stderr
     (folder / "ngspice.out").write_text(log)
 
-    fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    may_fail = {measure.lower() for measure in may_fail}
+    fatal = [line.strip() for line in log.splitlines() if _voids(line, may_fail)]
     if done.returncode != 0 or fatal:
         reason = fatal[0] if fatal else f"exit {done.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {reason}")
@@ -94,6 +104,19 @@ def values(log, names):
                 raise SpiceError(f"'{name}' is printed twice")
             found[name] = number(match.group(2), name)
     missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"no value printed for {', '.join(missing)}")
+    return found
+
+
+def series(log, names):
+    """Every value of each name from 'name = value' lines, in the order printed; each must appear."""
+    found = {name: [] for name in names}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1) in found:
+            found[match.group(1)].append(number(match.group(2), match.group(1)))
+    missing = [name for name, seen in found.items() if not seen]
     if missing:
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found

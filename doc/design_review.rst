@@ -56,8 +56,13 @@ First review
      - serious
      - In-band coverage is a sizer constraint, the trim search has a Q
        ceiling, and the bank weights may be non-binary.
-     - Spec ``inband_1g9`` and ``inband_2g3`` through the ac bench, and the
-       sizer's test on step size. Neither is built.
+     - Spec ``inband_1g9`` and ``inband_2g3`` through the ac bench
+       (``benches/ac.sp``), whose Rx search holds each Ca code under a Q
+       ceiling set by its neighbours' centre frequencies, and the sizer's
+       rows of the same names in its model. At schematic level 1.9 GHz lies
+       29 to 74 MHz inside a band at every corner. 2.3 GHz misses by 92 and
+       96 MHz at ss, where the band ends at 2.10 GHz, and that row stays
+       open on ``signoff/pending``.
    * - R4
      - A constant-gm bias holds gm, so ff_85c draws 1.27 to 1.45 times the
        tt current.
@@ -98,9 +103,11 @@ First review
      - serious
      - The ac bench sweeps 0.5 to 10 GHz, lists its band-edge measures in
        ``may_fail`` and prints a failing ``q_loaded`` when no band exists.
-     - Today the LVS half, fault ``rf_short_lvs``, is caught in
-       ``signoff run signoff/bpf.toml``. Fault ``rf_short_q`` comes with the
-       ac bench.
+     - The ac bench, as in the fix, whose search always returns its best
+       code. Fault ``rf_short_q`` shorts Rf in the gyrator's netlist, and
+       ``signoff run signoff/bpf.toml --only faults`` shows it caught by the
+       row ``q_loaded``. The LVS half, fault ``rf_short_lvs``, is caught in
+       the same run.
    * - R9
      - Eleven benches at six corners with mismatch and faults come to about
        320 core-minutes, against 120 on a 2-core machine.
@@ -229,9 +236,13 @@ not built yet.
        never resets, or it sets 27 C and 1.2 V again after each reset.
        Each search prints the temperature and supply it ran at, and a row
        of our own holds them.
-     - The ac bench and its trim search, not built. The rule and the fault
-       ``trim_reset``, a reset planted in a copy of the deck, stand in the
-       pending row ``bpf:spec:q_loaded``.
+     - The ac bench changes codes with ``alter`` only and records the
+       temperature and supply of every search sweep. Our rows
+       ``trim_temp`` and ``trim_vdd`` hold them at 27 C and 1.2 V, and both
+       hold at all six corners at schematic level. The fault ``trim_reset``
+       plants a reset in a copy of the deck, and ``signoff run --only
+       faults`` shows it caught by ``trim_temp``, which then reads 0 C and
+       85 C.
    * - R14
      - The window of 0.024 leaves no room for the ladder steps. An Rf step
        worth 0.004 in g, a trim landing 0.002 high and a drift of +0.024
@@ -258,12 +269,15 @@ not built yet.
      - The search bisects the Rf code on signed g, taken from Re(Y) at
        ``out`` with ``in`` open. It then picks the Rx code for Q and gain,
        and rejects a code whose phase at the peak is near 180 degrees.
-     - The ac bench and its trim search, with a test of the search on the
-       tank at g = -0.17. Neither is built, and the trim search stays open
-       in the pending row ``bpf:spec:q_loaded``. The measure that the search
-       will use is built: ``tests/test_measure.py`` shows in ngspice that
-       the two tanks read the same peak and bandwidth from 50 ohm, while g
-       from Re(Y) with ``in`` open gives +0.03 and -0.17.
+     - The ac bench's search bisects the Q code on signed g from Re(Y) at
+       ``out`` with ``in`` at 1 Gohm, then picks the Rx code and rejects a
+       peak whose unwrapped phase lies beyond 90 degrees.
+       ``tests/test_ac_bench.py`` runs the bench on ideal tanks at
+       g = +0.03 and g = -0.17 with x = 0.07. Both read one peak of
+       -3.10 dB, the search accepts the first and rejects the second, and
+       the second's loaded Q prints as 0 and fails its row.
+       ``tests/test_measure.py`` shows the same two tanks in the project's
+       measure.
        The sizer's check picks its Q codes on that signed g with ``in``
        at 1 Gohm (``armgyrator/check.py``, ``tests/test_check.py``).
    * - R16
@@ -296,7 +310,8 @@ not built yet.
      - An open input is 1 Gohm from ``in`` to ``vss``. The pz bench counts
        only poles with Re > 0 and prints idd and the servo's error in the
        same run.
-     - The pz and kick benches, not built. Their open-input runs stand in
+     - The ac bench's search ties ``in`` to ``vss`` through 1 Gohm. The pz
+       and kick benches are not built, and their open-input runs stand in
        the pending rows ``bpf:spec:rhp_poles`` and ``bpf:spec:kick``.
    * - R18
      - With ``in`` open and g = +0.005 at 1.9 GHz the ringing decays with a
@@ -393,7 +408,9 @@ plan at the same review found R25.
        every process at three frequencies, and its check in ngspice over
        every Ca code, temperature and supply (``design/bpf.check.csv``).
        The third knob is not built. Its state is in ``doc/sizer.rst`` and
-       in the pending row ``armgyrator:sizer``.
+       in the pending row ``armgyrator:sizer``. The ac bench holds the codes
+       found at 27 C at every corner of the block at schematic level
+       (``doc/bpf.rst``).
    * - R24
      - 5 mV of line regulation costs up to 0.004 of g, twice its share.
      - minor
@@ -413,4 +430,5 @@ plan at the same review found R25.
      - The sizer solves one aim per Ca code over all processes and refuses
        a trim table with two aims for one Ca code
        (``tests/test_sizer.py``). The check in ngspice trims toward the
-       same aims. The ac bench is not built.
+       same aims, and so does the ac bench at every process, from the aims
+       in ``design/bpf.json``.

@@ -205,6 +205,7 @@ def check_bias(netlists, d):
     check_mos(bias.get("xmload"), PMOS, gyrator["load"], d="n2", g="lgate", s="vddf", b="vddf")
     check_mos(bias.get("xmsink"), NMOS, gyrator["sink"], d="out", g="sd", s="vss")
     check_plates(bias, r"xcbypass\d+", "lgate", "vddf", gyrator["bypass"]["plate"], gyrator["bypass"]["count"])
+    check_plates(bias, r"xcsbypass\d+", "sd", "vss", gyrator["bypass"]["plate"], gyrator["bypass"]["count"])
 
 
 def check_servo(netlists, d):

@@ -82,3 +82,35 @@ def test_run_uses_the_kit_and_one_thread(tmp_path, monkeypatch):
 def test_run_fails_on_errors(tmp_path, deck, reason):
     with pytest.raises(spice.SpiceError, match=reason):
         spice.run(deck, tmp_path / "run")
+
+
+MEASURED = ("* edges\nv1 in 0 dc 0 ac 1\nr1 in out 1k\nc1 out 0 1p\n.control\nac dec 10 1e6 1e9\n"
+            "let response = db(v(out))\nlet edge = 0\nmeas ac edge when response=-60 fall=1\n"
+            "meas ac corner when response=-3 fall=1\nprint edge\n.endc\n.end\n")
+
+
+def test_run_lets_a_listed_measure_fail(tmp_path):
+    run = spice.run(MEASURED, tmp_path / "run", may_fail=("Edge",))
+    found = spice.values(run.log, ["corner", "edge"])
+    assert found["edge"] == 0
+    assert found["corner"] == pytest.approx(1 / (2 * 3.14159265 * 1e3 * 1e-12), rel=0.02)
+
+
+def test_run_fails_on_an_unlisted_measure(tmp_path):
+    with pytest.raises(spice.SpiceError, match="measure  ?edge"):
+        spice.run(MEASURED, tmp_path / "run", may_fail=("corner",))
+
+
+def test_series_reads_every_value_in_order():
+    log = "q = 10.5\nother = 1\nq = 11\n gain = -2.5\n"
+    assert spice.series(log, ["q", "gain"]) == {"q": [10.5, 11.0], "gain": [-2.5]}
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("q = 10.5\n", "no value printed for gain"),
+    ("q = 10.5\ngain = -2.5x\n", "gain: '-2.5x' is not a number"),
+    ("q = inf\ngain = 1\n", "q: inf is not finite"),
+])
+def test_series_refuses(log, reason):
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.series(log, ["q", "gain"])
