@@ -13,6 +13,7 @@ import numpy as np
 
 from . import cells, kit, measure, netlist, sizer, spice
 from .cells import CellError
+from .design import DesignError
 
 BENCHES = Path("benches")
 CONFIG = Path("signoff") / "bpf.toml"
@@ -27,6 +28,10 @@ PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 # The generated benches
 GENERATED = ("ac",)
+
+
+class BenchError(DesignError):
+    """A bench that cannot be generated or run as configured, with a one-line reason."""
 
 # The ac bench's source, load and open input, as in the sizer's tank model
 AC = {"source_ohm": 50, "load": "50f", "open_ohm": "1e9",
@@ -66,10 +71,10 @@ def may_fail(name, root="."):
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as err:
-        raise CellError(f"cannot read {path}: {err}") from None
+        raise BenchError(f"cannot read {path}: {err}") from None
     entries = [entry for entry in config.get("bench", []) if entry.get("name") == name]
     if len(entries) != 1:
-        raise CellError(f"{path} has {len(entries)} benches named '{name}', not 1")
+        raise BenchError(f"{path} has {len(entries)} benches named '{name}', not 1")
     return tuple(entries[0].get("may_fail", ()))
 
 
@@ -134,7 +139,7 @@ def trim_table(data, process="tt"):
 def render(name, root="."):
     """The text of a generated bench from design/bpf.json, the targets and the specification's limits."""
     if name not in GENERATED:
-        raise CellError(f"no generated bench is called '{name}'; there is {', '.join(GENERATED)}")
+        raise BenchError(f"no generated bench is called '{name}'; there is {', '.join(GENERATED)}")
     root = Path(root)
     data = cells.read(root)
     targets = sizer.read_targets(root / sizer.TARGETS_FILE)
@@ -162,5 +167,5 @@ def write(name, root=".", into=BENCHES):
     try:
         netlist.write_atomic(path, text)
     except OSError as err:
-        raise CellError(f"cannot write {path}: {err.strerror}") from None
+        raise BenchError(f"cannot write {path}: {err.strerror}") from None
     return path

@@ -93,22 +93,6 @@ def number(text, what):
     return value
 
 
-def values(log, names):
-    """The value of each name from 'name = value' lines; each must appear exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match and match.group(1) in names:
-            name = match.group(1)
-            if name in found:
-                raise SpiceError(f"'{name}' is printed twice")
-            found[name] = number(match.group(2), name)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SpiceError(f"no value printed for {', '.join(missing)}")
-    return found
-
-
 def series(log, names):
     """Every value of each name from 'name = value' lines, in the order printed; each must appear."""
     found = {name: [] for name in names}
@@ -120,6 +104,15 @@ def series(log, names):
     if missing:
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def values(log, names):
+    """The value of each name from 'name = value' lines; each must appear exactly once."""
+    found = series(log, names)
+    twice = [name for name in names if len(found[name]) > 1]
+    if twice:
+        raise SpiceError(f"'{twice[0]}' is printed twice")
+    return {name: found[name][0] for name in names}
 
 
 def wrdata(path, names, rows):

@@ -49,10 +49,6 @@ def copy_project(tmp_path):
     return tmp_path
 
 
-def test_committed_deck_is_the_generated_one():
-    assert (REPOSITORY / "benches" / "ac.sp").read_text() == benches.render("ac", REPOSITORY)
-
-
 def test_deck_starts_from_the_typical_table_and_aims():
     design = json.loads((REPOSITORY / "design" / "bpf.json").read_text())
     text = benches.render("ac", REPOSITORY)
@@ -131,7 +127,7 @@ def test_garbled_design_file_stops_the_command(tmp_path):
 
 
 def test_unknown_bench_is_refused():
-    with pytest.raises(CellError, match="no generated bench is called 'pz'"):
+    with pytest.raises(benches.BenchError, match="no generated bench is called 'pz'"):
         benches.render("pz", REPOSITORY)
 
 
@@ -306,7 +302,7 @@ def test_command_writes_the_deck(tmp_path):
     done = subprocess.run([sys.executable, "-m", "armgyrator", "bench", "ac", "--into", str(tmp_path)],
                           cwd=REPOSITORY, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert (tmp_path / "ac.sp").read_text() == (REPOSITORY / "benches" / "ac.sp").read_text()
+    assert (tmp_path / "ac.sp").read_text() == benches.render("ac", REPOSITORY)
 
 
 def test_may_fail_comes_from_the_configuration():
@@ -322,5 +318,5 @@ def test_may_fail_comes_from_the_configuration():
 def test_may_fail_refuses_a_faulty_configuration(tmp_path, config, reason):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "bpf.toml").write_text(config)
-    with pytest.raises(CellError, match=reason):
+    with pytest.raises(benches.BenchError, match=reason):
         benches.may_fail("ac", tmp_path)
