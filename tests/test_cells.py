@@ -8,6 +8,7 @@ with a one-line reason before anything is written.
 import copy
 import json
 import math
+import re
 import shutil
 from collections import Counter
 
@@ -41,13 +42,14 @@ def check_size(instance, parameter, value):
         f"{instance.name} {parameter}={instance.parameters[parameter]}, the design has {value} um"
 
 
-def check_mos(instance, model, entry, **pins):
+def check_mos(instance, model, entry, m=1, **pins):
     assert instance.model == model, f"{instance.name} is {instance.model}, not {model}"
     check_size(instance, "w", entry["w_um"])
     check_size(instance, "l", entry["l_um"])
     fingers = instance.parameters.get("ng", "")
     assert fingers.isdigit() and int(fingers) == entry["fingers"], \
         f"{instance.name} ng={fingers}, the design has {entry['fingers']} fingers"
+    assert instance.m == m, f"{instance.name} m={instance.m}, the design has {m}"
     for pin, node in pins.items():
         assert instance.pins[pin] == node, f"{instance.name} has {instance.pins[pin]} on {pin}, not {node}"
 
@@ -103,6 +105,7 @@ def base_sink(netlists):
     unit = fixed(cells.DAC_UNIT)
     assert base.model == NMOS and base.um("l") == pytest.approx(unit["l_um"], rel=1e-9), \
         f"{base.name} is not drawn in the unit's length"
+    assert base.m == 1, f"{base.name} m={base.m}, not one device"
     fingers = int(base.parameters["ng"])
     return base.um("w") / unit["w_um"], fingers * GRID_UM / 2 / unit["w_um"]
 
@@ -178,11 +181,10 @@ def check_q_dac(netlists, d):
     assert sorted(bits) == sorted(f"q{k}" for k in range(entry["bits"])), f"the DAC has the bits {sorted(bits)}"
     for k in range(entry["bits"]):
         units, switches = bits[f"q{k}"]
-        assert len(units) == 2 ** k, f"bit {k} has {len(units)} unit sinks, not {2 ** k}"
-        for unit in units:
-            check_mos(unit, NMOS, fixed(cells.DAC_UNIT), g="qref")
-        for switch in switches:
-            check_mos(switch, NMOS, fixed(cells.DAC_SWITCH))
+        assert len(units) == len(switches) == 1, \
+            f"bit {k} is drawn as {len(units)} units and {len(switches)} switches, not one of each"
+        check_mos(units[0], NMOS, fixed(cells.DAC_UNIT), m=2 ** k, g="qref")
+        check_mos(switches[0], NMOS, fixed(cells.DAC_SWITCH), m=2 ** k)
 
     # The base is drawn to the grid finger by finger, so it can miss by half a step a finger
     units, slack = base_sink(netlists)
@@ -435,7 +437,10 @@ MISSING = [
     ("rx_ladder", "XRacross0", None, "across"),
     ("rx_ladder", "XMin2 g2 rx2 vss vss sg13_lv_nmos w=1u", "XMin2 g2 rx2 vss vss sg13_lv_nmos w=1.005u", "inverter"),
     ("q_dac", "XMbase", None, "base"),
-    ("q_dac", "XMu2_3", None, "unit"),
+    ("q_dac", "XMu2 ", None, "unit"),
+    ("q_dac", "l=4u ng=1 m=8", "l=4u ng=1 m=9", "unit-above"),
+    ("q_dac", "l=0.13u ng=1 m=16", "l=0.13u ng=1 m=15", "switch-below"),
+    ("q_dac", "l=4u ng=1 m=32", "l=4u ng=1 m=x", "garbled-unit"),
     ("q_dac", "w=141.29u", "w=u", "garbled-base"),
     ("bias", "XMsink", None, "sink"),
     ("bias", "XRc1", None, "ctat-bar"),
@@ -457,6 +462,37 @@ def test_check_refuses_broken_netlist(rendered, netlists, design, cell, old, new
 
     with pytest.raises(AssertionError):
         CHECKS[cell](broken, design)
+
+
+# Weights of the Q DAC's bits
+
+def weigh(text, name, m):
+    """text with the instance name given m=m."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    return edit(text, line, re.sub(r" m=\S+", "", line) + f" m={m}")
+
+
+def weigh_bit(text, k, m):
+    return weigh(weigh(text, f"XMu{k}", m), f"XMsw{k}", m)
+
+
+@pytest.mark.parametrize("k, m", [(3, 9), (3, 7), (0, 2), (5, 33), (5, 31)])
+def test_dac_bit_of_wrong_weight_is_refused(rendered, netlists, design, k, m):
+    broken = dict(netlists, q_dac=parse(weigh_bit(rendered["q_dac"], k, m)))
+
+    with pytest.raises(AssertionError, match=f"xmu{k} m={m}, the design has {2 ** k}"):
+        check_q_dac(broken, design)
+
+
+def test_dac_bit_of_one_unit_takes_m_1(rendered, netlists, design):
+    check_q_dac(dict(netlists, q_dac=parse(weigh_bit(rendered["q_dac"], 0, 1))), design)
+
+
+def test_multiplier_on_other_device_is_refused(rendered, netlists, design):
+    broken = dict(netlists, gyrator=parse(weigh(rendered["gyrator"], "XM1", 2)))
+
+    with pytest.raises(AssertionError, match="xm1 m=2, the design has 1"):
+        check_gyrator(broken, design)
 
 
 # The design file read by `armgyrator netlist bpf`

@@ -60,6 +60,13 @@ class Instance:
         assert parameter in self.parameters, f"{self.name} has no {parameter}="
         return spice_number(self.parameters[parameter]) * 1e6
 
+    @property
+    def m(self):
+        """How many devices in parallel the instance stands for, 1 when it sets no m=."""
+        text = self.parameters.get("m", "1")
+        assert text.isdigit() and int(text) > 0, f"{self.name} has m={text}, not a whole count"
+        return int(text)
+
 
 @dataclass
 class Netlist:
@@ -255,7 +262,8 @@ def step_switches(netlist):
 
 def dac_bits(netlist):
     """The base sink of the Q DAC, and the units and switches of each bit. Every unit's source goes
-    to vss through NMOS switches gated by one q input, so a low bit turns its units off."""
+    to vss through NMOS switches gated by one q input, so a low bit turns its units off. Units and
+    switches are counted with their m=."""
     sinks = [device for device in netlist.transistors() if device.pins["d"] == "lgate"]
     assert all(device.model == NMOS for device in sinks), f"{netlist.name}: a sink on lgate is not NMOS"
     base = [device for device in sinks if device.pins["s"] == "vss"]
@@ -275,8 +283,9 @@ def dac_bits(netlist):
         assert len(gates) == 1, f"{netlist.name}: the switches under {node} are gated by {sorted(gates)}"
         bit = gates.pop()
         assert re.fullmatch(r"q\d+", bit), f"{netlist.name}: the switches under {node} are gated by {bit}"
-        assert len(others) == len(units), \
-            f"{netlist.name}: {len(units)} units under {node} share {len(others)} switches"
+        count = sum(unit.m for unit in units)
+        switches = sum(switch.m for switch in others)
+        assert switches == count, f"{netlist.name}: {count} units under {node} share {switches} switches"
         assert bit not in bits, f"{netlist.name}: {bit} gates the switches under two nodes"
         bits[bit] = (units, others)
     return base[0], bits
@@ -336,6 +345,22 @@ def test_spice_number(text, value):
 def test_garbled_spice_number_is_refused(text):
     with pytest.raises(AssertionError, match="not a SPICE number"):
         spice_number(text)
+
+
+@pytest.mark.parametrize("parameter, count", [("", 1), (" m=1", 1), (" m=32", 32), (" M = 4", 4)],
+                         ids=["none", "one", "many", "spaced"])
+def test_parser_reads_multiplier(parameter, count):
+    netlist = parse(f".subckt a x\nXm x g vss vss sg13_lv_nmos w=2u{parameter}\n.ends\n")
+
+    assert netlist.get("xm").m == count
+
+
+@pytest.mark.parametrize("value", ["x", "", "0", "-2", "2.5", "1e1", "2u"])
+def test_garbled_multiplier_is_refused(value):
+    netlist = parse(f".subckt a x\nXm x g vss vss sg13_lv_nmos w=2u m={value}\n.ends\n")
+
+    with pytest.raises(AssertionError, match="not a whole count"):
+        netlist.get("xm").m
 
 
 # Files
@@ -517,11 +542,13 @@ def test_every_code_low_gives_least_i1(netlists):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("XMu5_31 lgate qref s5", "XMu5_31 lgate qref vss"), ("XMsw4_0 s4 q4", "XMsw4_0 s4 q3"), ("XMsw5_31", None),
-    ("XMsw3_0 s3 q3 vss vss sg13_lv_nmos", "XMsw3_0 s3 q3 vss vdd sg13_lv_pmos"),
-    ("XMsw2_1 s2 q2 vss", "XMsw2_1 s2 q2 lgate"),
-    ("XMsw1_0 s1 q1", "XMsw1_0 s1 qref"),
-], ids=["unit-to-vss", "wrong-bit", "missing-switch", "pmos-switch", "switch-off-vss", "switch-on-reference"])
+    ("XMu5 lgate qref s5", "XMu5 lgate qref vss"), ("XMsw4 s4 q4", "XMsw4 s4 q3"), ("XMsw5 ", None),
+    ("XMsw3 s3 q3 vss vss sg13_lv_nmos", "XMsw3 s3 q3 vss vdd sg13_lv_pmos"),
+    ("XMsw2 s2 q2 vss", "XMsw2 s2 q2 lgate"),
+    ("XMsw1 s1 q1", "XMsw1 s1 qref"),
+    ("l=0.13u ng=1 m=32", "l=0.13u ng=1 m=31"),
+], ids=["unit-to-vss", "wrong-bit", "missing-switch", "pmos-switch", "switch-off-vss", "switch-on-reference",
+        "switches-short"])
 def test_dac_unit_on_at_low_code_is_refused(rendered, old, new):
     q_dac = parse(edit(rendered["q_dac"], old, new))
 

@@ -1,9 +1,9 @@
 {# Instances shared by the cells #}
-{% macro mos(name, d, g, s, b, model, m) %}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ m.w_um | um }} l={{ m.l_um | um }} ng={{ m.fingers }}
+{% macro mos(name, d, g, s, b, model, size, m=1) %}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ size.w_um | um }} l={{ size.l_um | um }} ng={{ size.fingers }}{% if m > 1 %} m={{ m }}{% endif %}
 {% endmacro %}
-{% macro nmos(name, d, g, s, m) %}{{ mos(name, d, g, s, 'vss', 'sg13_lv_nmos', m) }}{% endmacro %}
-{% macro pmos(name, d, g, s, m, bulk='vdd') %}{{ mos(name, d, g, s, bulk, 'sg13_lv_pmos', m) }}{% endmacro %}
+{% macro nmos(name, d, g, s, size, m=1) %}{{ mos(name, d, g, s, 'vss', 'sg13_lv_nmos', size, m) }}{% endmacro %}
+{% macro pmos(name, d, g, s, size, bulk='vdd') %}{{ mos(name, d, g, s, bulk, 'sg13_lv_pmos', size) }}{% endmacro %}
 {% macro bars(name, a, b, segment) %}
 {% for k in range(segment.count) %}
 X{{ name }}{{ k }} {{ a if k == 0 else name ~ 'n' ~ k }} {{ b if k == segment.count - 1 else name ~ 'n' ~ (k + 1) }} vss {{ segment.kind }} w={{ segment.w_um | um }} l={{ segment.l_um | um }} b=0
