@@ -27,7 +27,7 @@ SERVO_POINTS = 101
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 # The generated benches
-GENERATED = ("ac", "pz", "kick", "psrr", "aggressor", "loops")
+GENERATED = ("ac", "pz", "kick", "psrr", "aggressor", "loops", "mc")
 
 
 class BenchError(DesignError):
@@ -90,18 +90,22 @@ def netlists(root=".", replaced=None):
     return "".join(texts.values())
 
 
-def header(process, temp):
-    sections = kit.sections(process, PASSIVES[process], PASSIVES[process])
+def header(process, temp, seed=None):
+    """The corner's models and temperature; a seed of 1 or more draws one mismatch sample, as signoff does."""
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise BenchError(f"a mismatch seed is a whole number from 1, not {seed!r}")
+    sections = kit.sections(process, PASSIVES[process], PASSIVES[process], mismatch=seed is not None)
+    drawn = f".option seed={seed}\n" if seed is not None else ""
     return (f".lib cornerMOSlv.lib {sections['mos']}\n.lib cornerRES.lib {sections['res']}\n"
-            f".lib cornerCAP.lib {sections['cap']}\n.temp {temp}\n")
+            f".lib cornerCAP.lib {sections['cap']}\n{drawn}.temp {temp}\n")
 
 
-def deck(bench, process, temp, vdd, cell_text, includes=()):
+def deck(bench, process, temp, vdd, cell_text, includes=(), seed=None):
     """A bench deck with the corner's models and temperature, the files of the configuration's [spice]
-    include, the cells and the supply filled in."""
+    include, the cells and the supply filled in, and with a seed one mismatch sample."""
     title, body = bench.split("\n", 1)
     included = "".join(f'.include "{path}"\n' for path in includes)
-    return f"{title}\n{header(process, temp)}{included}{cell_text}" + body.replace("{vdd}", f"{vdd:g}")
+    return f"{title}\n{header(process, temp, seed)}{included}{cell_text}" + body.replace("{vdd}", f"{vdd:g}")
 
 
 def _config(root):
@@ -135,16 +139,18 @@ def includes(root="."):
     return found
 
 
-def simulate(name, process, temp, folder, vdd=1.2, cell_text=None, root=".", bench=None):
-    """Run benches/NAME.sp, or the bench text given, at a corner; return the run."""
+def simulate(name, process, temp, folder, vdd=1.2, cell_text=None, root=".", bench=None, seed=None):
+    """Run benches/NAME.sp, or the bench text given, at a corner, and with a seed on that mismatch sample;
+    return the run."""
     bench = bench if bench is not None else (Path(root) / BENCHES / f"{name}.sp").read_text()
-    text = deck(bench, process, temp, vdd, cell_text or netlists(root), includes(root))
+    text = deck(bench, process, temp, vdd, cell_text or netlists(root), includes(root), seed)
     return spice.run(text, folder, name=f"{name}.sp", may_fail=may_fail(name, root))
 
 
-def run(name, process, temp, folder, names, vdd=1.2, cell_text=None, root="."):
-    """Run benches/NAME.sp at a corner and return the named figures it prints once."""
-    found = simulate(name, process, temp, folder, vdd=vdd, cell_text=cell_text, root=root)
+def run(name, process, temp, folder, names, vdd=1.2, cell_text=None, root=".", seed=None):
+    """Run benches/NAME.sp at a corner, and with a seed on that mismatch sample, and return the named
+    figures it prints once."""
+    found = simulate(name, process, temp, folder, vdd=vdd, cell_text=cell_text, root=root, seed=seed)
     return spice.values(found.log, names)
 
 
@@ -193,6 +199,30 @@ def trim_table(data, process="tt"):
     return [rows[ca] for ca in range(ca_codes)]
 
 
+def rail_levels(data, temperatures, vdd, process="tt"):
+    """The design's level of vddf at each temperature and one supply, from a checked design file, with the
+    slope in V/K up to the next temperature (the last point carries the slope before it)."""
+    levels = data["rail"]["vddf_v"]
+    if not isinstance(levels, dict):
+        raise CellError("rail.vddf_v is not a table of levels")
+    points = []
+    for temp in sorted(temperatures):
+        key = f"{process}_{temp:g}c {vdd:g} V"
+        if key not in levels:
+            raise CellError(f"rail.vddf_v has no level for {key}")
+        volts = levels[key]
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise CellError(f"rail.vddf_v.{key} is not a number: {volts!r}")
+        points.append({"temp": f"{temp:g}", "celsius": temp, "volts": float(volts)})
+    if len(points) < 2:
+        raise CellError("rail.vddf_v needs levels at two temperatures or more")
+    for point, after in zip(points, points[1:]):
+        point["slope"] = (after["volts"] - point["volts"]) / (after["celsius"] - point["celsius"])
+    points[-1]["slope"] = points[-2]["slope"]
+    return [{"temp": point["temp"], "volts": f"{point['volts']:.9g}", "slope": f"{point['slope']:.9g}"}
+            for point in points]
+
+
 def render(name, root="."):
     """The text of a generated bench from design/bpf.json, and for a bench with the trim search the targets
     and the specification's limits."""
@@ -213,9 +243,13 @@ def render(name, root="."):
     values = {**AC, **KICK, **PSRR, **AGGRESSOR, **bits, "table": table, "codes": 2 ** bits["ca_bits"],
               "q_codes": 2 ** bits["q_bits"], "rx_codes": 2 ** bits["rx_bits"],
               "trim_temp": f"{targets['temperature.trim_c']:g}", "trim_vdd": f"{targets['supply.trim_v']:g}",
+              "supply_low": f"{min(targets['supply.levels_v']):g}", "supply_high": f"{max(targets['supply.levels_v']):g}",
               "q_min": f"{limits.q_min:g}", "gain_min_db": f"{limits.gain_min_db:g}",
               "gain_span_db": f"{GAIN_SPAN_DB:g}", "band_low_hz": f"{limits.fc_lowest_max_ghz * 1e9:g}",
               "band_high_hz": f"{limits.fc_highest_min_ghz * 1e9:g}"}
+    if name == "mc":
+        values["middle"] = values["codes"] // 2
+        values["levels"] = rail_levels(data, targets["temperature.levels_c"], targets["supply.trim_v"])
     return _render(name, values)
 
 

@@ -61,14 +61,16 @@ def klayout_python():
     return value
 
 
-def sections(process, res=None, cap=None):
-    """The .lib sections of cornerMOSlv, cornerRES and cornerCAP for one corner."""
+def sections(process, res=None, cap=None, mismatch=False):
+    """The .lib sections of cornerMOSlv, cornerRES and cornerCAP for one corner; with mismatch, the sections
+    that draw each device's mismatch from the run's seed."""
     if process not in PROCESSES:
         raise KitError(f"process '{process}' has no cornerMOSlv section (known: {', '.join(PROCESSES)})")
     for kind, value in (("res", res), ("cap", cap)):
         if value not in PASSIVES:
             raise KitError(f"{kind} corner '{value}' is not one of typ, bcs or wcs")
-    return {"mos": f"mos_{process}", "res": f"res_{PASSIVES[res]}", "cap": f"cap_{PASSIVES[cap]}"}
+    end = "_mismatch" if mismatch else ""
+    return {"mos": f"mos_{process}{end}", "res": f"res_{PASSIVES[res]}{end}", "cap": f"cap_{PASSIVES[cap]}{end}"}
 
 
 def version():

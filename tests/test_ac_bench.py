@@ -5,6 +5,7 @@ import math
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +18,8 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 TANK = REPOSITORY / "tests" / "cases" / "ac_tank.spice"
 
 CODE_FIGURES = ("ca_code", "q_code", "rx_code", "trim_accepted", "fc_ghz", "q_loaded", "gain_db", "phase_deg")
+SUPPLY_FIGURES = ("held_vdd", "held_ca_code", "held_q_code", "held_rx_code", "fc_supply_ghz", "q_loaded_supply",
+                  "gain_supply", "open_vdd", "open_ca_code", "g_open")
 BLOCK_FIGURES = ("fc_lowest_ghz", "fc_highest_ghz", "inband_1g9_mhz", "inband_2g3_mhz", "trim_temp_c", "trim_vdd",
                  "search_sweeps")
 
@@ -26,18 +29,22 @@ LOAD = 50e-15
 X = 0.07
 
 
-def tank(fc_hz, g, x=X):
-    """The stand-in's text for a resonance at fc_hz with the bench's 50 fF load, loss g and x."""
+def tank(fc_hz, g, x=X, g_per_volt=0.0):
+    """The stand-in's text for a resonance at fc_hz with the bench's 50 fF load, loss g and x. With
+    g_per_volt the loss moves with the stand-in's vdd pin from its value at 1.2 V."""
     omega = 2 * math.pi * fc_hz
     reactance = omega * INDUCTANCE
+    conductance = f"{g / reactance:.6g}"
+    if g_per_volt:
+        conductance = f"({conductance} + {g_per_volt / reactance:.6g} * (v(vdd) - 1.2))"
     values = {"inductance": f"{INDUCTANCE:.6g}", "capacitance": f"{1 / (omega * reactance) - LOAD:.6g}",
-              "conductance": f"{g / reactance:.6g}", "rx_ohm": f"{reactance / x:.6g}"}
+              "conductance": conductance, "rx_ohm": f"{reactance / x:.6g}"}
     return TANK.read_text().format(**values)
 
 
 def simulate(process, temp, folder, cell_text=None):
     found = benches.simulate("ac", process, temp, folder, cell_text=cell_text, root=REPOSITORY)
-    return spice.series(found.log, CODE_FIGURES + BLOCK_FIGURES)
+    return spice.series(found.log, CODE_FIGURES + BLOCK_FIGURES + SUPPLY_FIGURES)
 
 
 # Generator
@@ -140,6 +147,69 @@ def test_search_rejects_a_tank_with_net_gain(tmp_path):
     assert all(abs(phase) > 170 for phase in gaining["phase_deg"])
 
 
+# Supply points of the ac bench
+
+SUPPLIES = (1.08, 1.2, 1.32)
+
+
+def row(name):
+    """A row of our own from signoff/bpf.toml."""
+    config = tomllib.loads((REPOSITORY / "signoff" / "bpf.toml").read_text())
+    found = [entry for entry in config["spec"] if entry["name"] == name]
+    assert len(found) == 1, f"signoff/bpf.toml has {len(found)} rows named {name}"
+    return found[0]
+
+
+def inside(value, entry):
+    return entry.get("min", -math.inf) <= value <= entry.get("max", math.inf)
+
+
+def g_open_by_supply(found):
+    """g_open at each supply, each a list over the Ca codes in order."""
+    assert found["open_ca_code"] == [float(ca) for ca in range(8)] * len(SUPPLIES)
+    by_supply = {}
+    for vdd, g in zip(found["open_vdd"], found["g_open"]):
+        by_supply.setdefault(round(vdd, 3), []).append(g)
+    assert sorted(by_supply) == list(SUPPLIES)
+    return by_supply
+
+
+@pytest.mark.parametrize("g", [+0.03, -0.17])
+def test_g_open_on_the_ideal_tank(tmp_path, g):
+    """g with in open at every Ca code and supply against the tank's own g, within 5%. The row refuses the
+    tank with net gain."""
+    found = simulate("tt", 27, tmp_path / "tank", tank(2.1e9, g))
+    for values in g_open_by_supply(found).values():
+        assert values == pytest.approx([g] * 8, rel=0.05)
+    if g < 0:
+        assert not any(inside(value, row("g_open")) for value in found["g_open"])
+
+
+@pytest.mark.parametrize("sense", [+1, -1], ids=["rising", "falling"])
+def test_g_open_just_past_each_end_of_its_window(tmp_path, sense):
+    """A tank whose loss moves with vdd sits just below the window at one end of the supply and just above it
+    at the other, in both orders. Every supply point must be printed and read on its side of the limit."""
+    window = row("g_open")
+    low, high = window["min"] - 0.0001, window["max"] + 0.0001
+    middle = (low + high) / 2
+    per_volt = sense * (high - low) / (SUPPLIES[-1] - SUPPLIES[0])
+    found = simulate("tt", 27, tmp_path / "tank", tank(2.1e9, middle, g_per_volt=per_volt))
+    by_supply = g_open_by_supply(found)
+    ends = {SUPPLIES[0]: low if sense > 0 else high, SUPPLIES[-1]: high if sense > 0 else low}
+    for vdd, expected in ends.items():
+        assert by_supply[vdd] == pytest.approx([expected] * 8, abs=2e-5), vdd
+        assert not any(inside(value, window) for value in by_supply[vdd]), vdd
+    assert all(inside(value, window) for value in by_supply[1.2])
+
+
+def test_supply_points_hold_the_codes_of_the_search_on_the_ideal_tank(tmp_path):
+    found = simulate("tt", 27, tmp_path / "tank", tank(2.1e9, +0.03))
+    assert found["held_vdd"] == [1.08] * 8 + [1.32] * 8
+    assert found["held_q_code"] == found["q_code"] * 2 and found["held_rx_code"] == found["rx_code"] * 2
+    assert found["q_loaded_supply"] == pytest.approx(found["q_loaded"] * 2, rel=0.01)
+    assert found["gain_supply"] == pytest.approx(found["gain_db"] * 2, abs=0.02)
+
+
 def inband_by_hand(fc_ghz, q, edge_ghz):
     """MHz by which edge_ghz lies inside a parallel tank's -3 dB band from its fc and bandwidth; the band is
     centred on fc geometrically, so its lower edge lies less than half the bandwidth below fc."""
@@ -195,6 +265,62 @@ def test_block_search_runs_at_27c_and_1v2(block):
         assert found["trim_temp_c"] == [27.0] and found["trim_vdd"] == [1.2]
         assert found["ca_code"] == [float(ca) for ca in range(8)]
         assert found["trim_accepted"] == [1.0] * 8
+
+
+def test_block_holds_the_codes_of_the_search_at_each_supply(block):
+    for process, found in block.items():
+        assert found["held_vdd"] == [1.08] * 8 + [1.32] * 8, process
+        assert found["held_q_code"] == found["q_code"] * 2, process
+        assert found["held_rx_code"] == found["rx_code"] * 2, process
+
+
+def g_by_hand(found, ca):
+    """g from a code's loaded Q, gain and phase, as for a parallel tank behind a series input branch."""
+    gain = 10 ** (found["gain_db"][ca] / 20)
+    return (1 - gain * math.cos(math.radians(found["phase_deg"][ca]))) / found["q_loaded"][ca]
+
+
+@pytest.mark.xfail(strict=True, reason="the hand value is the tank's g without its input branch (0.0064 at "
+                   "tt_0c, Ca code 0, 1.2 V), while g_open (0.0200) also holds the loss of the branch from out "
+                   "through Cin and the Rx ladder to the capacitance at the open in")
+def test_block_g_open_against_hand(block):
+    found = block["tt"]
+    assert g_open_by_supply(found)[1.2][0] == pytest.approx(g_by_hand(found, 0), rel=0.1)
+
+
+OPEN_IMPEDANCE = REPOSITORY / "tests" / "cases" / "open_impedance.sp"
+TANK_WITHOUT_INPUT = REPOSITORY / "tests" / "cases" / "tank_without_input.sp"
+
+
+def held_deck(path, found, ca, span):
+    """A case deck with the codes that the block's search chose at Ca code ca, swept about its fc."""
+    codes = {"ca": (ca, 3), "q": (int(found["q_code"][ca]), 6), "rx": (int(found["rx_code"][ca]), 5)}
+    sources = "\n".join(f"v{port}{k} {port}{k} 0 {1.2 if (code >> k) & 1 else 0}"
+                         for port, (code, bits) in codes.items() for k in range(bits))
+    fc = found["fc_ghz"][ca] * 1e9
+    return (path.read_text().replace("@SOURCES@", sources)
+            .replace("@START@", f"{(1 - span) * fc:.6g}").replace("@STOP@", f"{(1 + span) * fc:.6g}"))
+
+
+def test_block_tank_without_input_against_hand(block, tmp_path):
+    """The admittance at out with in grounded, less the input branch's, leaves the tank alone, whose g the
+    hand value from loaded Q, gain and phase gives. The hand value comes from band edges about 5% either
+    side of the resonance, so the two agree within 0.001 (0.0031 against 0.0028 here), where a factor of two would lie 0.003 apart."""
+    found = block["tt"]
+    text = held_deck(TANK_WITHOUT_INPUT, found, 0, 0.1)
+    run = benches.simulate("ac", "tt", 27, tmp_path, bench=text, root=REPOSITORY)
+    g_tank = spice.values(run.log, ("g_tank",))["g_tank"]
+    assert g_tank == pytest.approx(g_by_hand(found, 0), abs=0.001)
+
+
+def test_block_g_open_against_the_bandwidth_with_in_open(block, tmp_path):
+    """A second simulation at tt, 27 C and Ca code 0 with the codes held: the half-power band of the impedance
+    at out with in open gives 1 / Q, which for a parallel tank is g."""
+    found = block["tt"]
+    text = held_deck(OPEN_IMPEDANCE, found, 0, 0.05)
+    run = benches.simulate("ac", "tt", 27, tmp_path, bench=text, root=REPOSITORY)
+    q_open = spice.values(run.log, ("q_open",))["q_open"]
+    assert g_open_by_supply(found)[1.2][0] == pytest.approx(1 / q_open, rel=0.02)
 
 
 def table_codes():

@@ -32,6 +32,23 @@ def test_deck_fills_the_supply_and_models():
     assert ".temp 85" in text and "{vdd}" not in text
 
 
+def test_deck_without_a_seed_draws_no_mismatch():
+    assert benches.header("tt", 0) == (".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n"
+                                       ".lib cornerCAP.lib cap_typ\n.temp 0\n")
+
+
+def test_deck_with_a_seed_draws_one_mismatch_sample():
+    text = benches.deck("* title\nvdd vdd 0 {vdd}\n.end\n", "tt", 0, 1.2, "* cells\n", seed=7)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch\n.lib cornerRES.lib res_typ_mismatch\n" in text
+    assert ".lib cornerCAP.lib cap_typ_mismatch\n.option seed=7\n.temp 0\n" in text
+
+
+@pytest.mark.parametrize("seed", [0, -1, True, "1", 1.0])
+def test_deck_refuses_a_seed_that_is_not_a_whole_number_from_1(seed):
+    with pytest.raises(benches.BenchError, match="a mismatch seed is a whole number from 1"):
+        benches.deck("* title\n.end\n", "tt", 27, 1.2, "", seed=seed)
+
+
 def test_deck_refuses_an_unknown_process():
     with pytest.raises(KeyError):
         benches.deck("* title\n.end\n", "nokit", 27, 1.2, "")

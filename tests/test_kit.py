@@ -17,6 +17,14 @@ def test_sections(corner, sections):
     assert tuple(kit.sections(*corner).values()) == sections
 
 
+def test_mismatch_sections():
+    assert tuple(kit.sections("tt", mismatch=True).values()) == ("mos_tt_mismatch", "res_typ_mismatch",
+                                                                 "cap_typ_mismatch")
+    assert tuple(kit.sections("ss", "wcs", "bcs", mismatch=True).values()) == ("mos_ss_mismatch",
+                                                                                "res_wcs_mismatch",
+                                                                                "cap_bcs_mismatch")
+
+
 @pytest.mark.parametrize("corner, reason", [
     (("xx",), "process 'xx' has no cornerMOSlv section"),
     (("tt", "high"), "res corner 'high' is not one of typ, bcs or wcs"),

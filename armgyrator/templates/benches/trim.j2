@@ -26,6 +26,68 @@ if (peak_index > 0) & (peak_index < length(response) - 1)
   end
 end
 {% endmacro %}
+{% macro g_sweep() %}
+* Signed g from Re(Y) at out, g = 2 G / (omega dB/domega) where B crosses zero. A sweep without a
+* resonance gives g = 1, a tank too damped to ring.
+ac lin {{ g_points }} {{ g_start }} {{ g_stop }}
+let admittance = 1 / v(out)
+let susceptance = imag(admittance)
+let conductance = real(admittance)
+let slope = deriv(susceptance)
+let search_zero = 0
+meas ac search_zero when susceptance=0 cross=1
+let g = 1
+if search_zero > 0
+  meas ac search_conductance find conductance at=$&search_zero
+  meas ac search_slope find slope at=$&search_zero
+  let g = 2 * search_conductance / (search_zero * search_slope)
+end
+{% endmacro %}
+{% macro open_input() %}
+alter rsource = {{ open_ohm }}
+alter @vsource[acmag] = 0
+alter @iprobe[acmag] = 1
+{%- endmacro %}
+{% macro driven_input() %}
+alter rsource = {{ source_ohm }}
+alter @vsource[acmag] = 1
+alter @iprobe[acmag] = 0
+{%- endmacro %}
+{% macro fine_band(centre) %}
+* Fine window about the centre, with the peak, its unwrapped phase and the -3 dB edges
+let const.start_hz = {{ centre }} * {{ 1 - fine_span }}
+let const.stop_hz = {{ centre }} * {{ 1 + fine_span }}
+ac lin {{ fine_points }} $&const.start_hz $&const.stop_hz
+let transfer = v(out) / v(in)
+let response = db(transfer)
+let turn = cph(transfer)
+meas ac peak max response
+{{ peak_at('fc') }}let peak_turn = turn[peak_index]
+let band_low = 0
+let band_high = 0
+meas ac band_low when response=peak-3 rise=last to=$&fc
+meas ac band_high when response=peak-3 fall=1 from=$&fc
+{% endmacro %}
+{% macro whole_band() %}
+* Whole sweep, then a fine window at its peak. The whole sweep's edges stand in for any beyond the window,
+* and the caller's const plot must hold whole_low and whole_high.
+ac dec {{ wide_points }} {{ wide_start }} {{ wide_stop }}
+let response = db(v(out) / v(in))
+meas ac wide_peak max response
+{{ peak_at('wide_fc') }}let wide_low = 0
+let wide_high = 0
+meas ac wide_low when response=wide_peak-3 rise=last to=$&wide_fc
+meas ac wide_high when response=wide_peak-3 fall=1 from=$&wide_fc
+let const.whole_low = wide_low
+let const.whole_high = wide_high
+
+{{ fine_band('wide_fc') }}if band_low = 0
+  let band_low = const.whole_low
+end
+if band_high = 0
+  let band_high = const.whole_high
+end
+{% endmacro %}
 {% macro clamp(code, top) %}
 if {{ code }} > {{ top }}
   let {{ code }} = {{ top }}
@@ -96,7 +158,9 @@ bsupply supply_probe 0 v = v(vdd) * v(one)
 {{ set_bits('q', q, q_bits) }}
 {{ set_bits('rx', rx, rx_bits) }}
 {%- endmacro %}
-{% macro search() %}
+{% macro search(ca_codes=none, neighbours=()) %}
+{% set ca_codes = range(codes) if ca_codes is none else ca_codes %}
+{% set q_order = (ca_codes | list + neighbours | list) | unique | sort %}
 * State of the search in the const plot, which outlives every analysis. A vector must exist there
 * before a later plot can assign const.NAME.
 setplot const
@@ -110,6 +174,19 @@ let aim[{{ row.ca }}] = {{ row.aim }}
 let start_q[{{ row.ca }}] = {{ row.q }}
 let start_rx[{{ row.ca }}] = {{ row.rx }}
 {% endfor %}
+* Ca codes that the search trims, in order, and those whose Q code it also finds for their neighbours'
+* ceilings. Both lists are as long as the bank, since ngspice reads a vector of one entry as a scalar.
+let order = vector({{ codes }})
+let q_order = vector({{ codes }})
+let searched = vector({{ codes }}) * 0
+{% for ca in ca_codes %}
+let order[{{ loop.index0 }}] = {{ ca }}
+{% endfor %}
+{% for ca in q_order %}
+let q_order[{{ loop.index0 }}] = {{ ca }}
+let searched[{{ ca }}] = 1
+{% endfor %}
+let at = 0
 let chosen_q = vector({{ codes }}) * 0
 let chosen_rx = vector({{ codes }}) * 0
 let centre = vector({{ codes }}) * 0 + {{ g_centre }}
@@ -149,11 +226,10 @@ alter vdd dc = {{ trim_vdd }}
 let const.level = {{ trim_vdd }}
 
 * Q code on signed g from Re(Y) at out, with in open
-alter rsource = {{ open_ohm }}
-alter @vsource[acmag] = 0
-alter @iprobe[acmag] = 1
-let const.ca = 0
-while const.ca < {{ codes }}
+{{ open_input() }}
+let const.at = 0
+while const.at < {{ q_order | length }}
+  let const.ca = const.q_order[const.at]
 {{ set_bits('ca', 'const.ca', ca_bits) | indent(2, true) }}
   let const.low = -1
   let const.high = {{ q_codes }}
@@ -163,22 +239,7 @@ while const.ca < {{ codes }}
   let const.miss = 1e9
   while const.high - const.low > 1
 {{ set_bits('q', 'const.q', q_bits) | indent(4, true) }}
-    ac lin {{ g_points }} {{ g_start }} {{ g_stop }}
-{{ record() | indent(4, true) }}
-    let admittance = 1 / v(out)
-    let susceptance = imag(admittance)
-    let conductance = real(admittance)
-    let slope = deriv(susceptance)
-    let search_zero = 0
-    meas ac search_zero when susceptance=0 cross=1
-    * A sweep without a resonance counts as too damped, so the search adds current
-    let g = 1
-    if search_zero > 0
-      meas ac search_conductance find conductance at=$&search_zero
-      meas ac search_slope find slope at=$&search_zero
-      let g = 2 * search_conductance / (search_zero * search_slope)
-    end
-    if abs(g - const.aim[const.ca]) < const.miss
+{{ g_sweep() | indent(4, true) }}{{ record() | indent(4, true) }}    if abs(g - const.aim[const.ca]) < const.miss
       let const.miss = abs(g - const.aim[const.ca])
       let const.chosen_q[const.ca] = const.q
       if search_zero > 0
@@ -195,36 +256,41 @@ while const.ca < {{ codes }}
     {{ step('const.q', q_codes) | indent(4) | trim }}
   end
   let const.q_offset = const.chosen_q[const.ca] - const.start_q[const.ca]
-  let const.ca = const.ca + 1
+  let const.at = const.at + 1
 end
 
-* Q ceiling of each Ca code, so that its band still meets its neighbours' bands
-let const.ca = 0
-while const.ca < {{ codes }}
+* Q ceiling of each Ca code, so that its band still meets the bands of its searched neighbours
+let const.at = 0
+while const.at < {{ ca_codes | length }}
+  let const.ca = const.order[const.at]
   let const.gap = 0
+  * Nested, since ngspice evaluates both sides of & and a code past either end has no entry
   if const.ca > 0
-    let const.gap = abs(const.centre[const.ca] - const.centre[const.ca - 1]) / (const.centre[const.ca] + const.centre[const.ca - 1])
-  end
-  if const.ca < {{ codes - 1 }}
-    let const.next_gap = abs(const.centre[const.ca] - const.centre[const.ca + 1]) / (const.centre[const.ca] + const.centre[const.ca + 1])
-    if const.next_gap > const.gap
-      let const.gap = const.next_gap
+    if const.searched[const.ca - 1] > 0
+      let const.gap = abs(const.centre[const.ca] - const.centre[const.ca - 1]) / (const.centre[const.ca] + const.centre[const.ca - 1])
     end
   end
-  * Codes that share one fc give no ceiling
+  if const.ca < {{ codes - 1 }}
+    if const.searched[const.ca + 1] > 0
+      let const.next_gap = abs(const.centre[const.ca] - const.centre[const.ca + 1]) / (const.centre[const.ca] + const.centre[const.ca + 1])
+      if const.next_gap > const.gap
+        let const.gap = const.next_gap
+      end
+    end
+  end
+  * Codes that share one fc, or a code without a searched neighbour, give no ceiling
   let const.ceiling[const.ca] = 1e6
   if const.gap > 0
     let const.ceiling[const.ca] = 1 / (2 * const.gap)
   end
-  let const.ca = const.ca + 1
+  let const.at = const.at + 1
 end
 
 * Rx code for loaded Q and gain, from {{ source_ohm }} ohm
-alter rsource = {{ source_ohm }}
-alter @vsource[acmag] = 1
-alter @iprobe[acmag] = 0
-let const.ca = 0
-while const.ca < {{ codes }}
+{{ driven_input() }}
+let const.at = 0
+while const.at < {{ ca_codes | length }}
+  let const.ca = const.order[const.at]
 {{ set_bits('ca', 'const.ca', ca_bits) | indent(2, true) }}
   let const.q = const.chosen_q[const.ca]
 {{ set_bits('q', 'const.q', q_bits) | indent(2, true) }}
@@ -287,7 +353,7 @@ while const.ca < {{ codes }}
     {{ step('const.rx', rx_codes) | indent(4) | trim }}
   end
   let const.rx_offset = const.chosen_rx[const.ca] - const.start_rx[const.ca]
-  let const.ca = const.ca + 1
+  let const.at = const.at + 1
 end
 
 * Codes held at the corner's temperature and supply
