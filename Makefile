@@ -6,7 +6,7 @@ ARMGYRATOR = $(PYTHON) -m armgyrator
 INSTALLED = $(VENV)/installed
 CELLS = gyrator
 BLOCKS = bpf
-BENCHES = ac pz kick psrr aggressor loops
+BENCHES = ac pz kick psrr aggressor loops mc
 JOBS ?= 2
 
 .PHONY: all setup netlist build-netlist layout tables check-tables lq-grid size check-size bench-sizer check-guard \
