@@ -94,11 +94,25 @@ Q DAC
 
 One LSB is 1% of I1 at the mirror's ratio of 12, which is 0.49 uA into the
 load's diode at tt and 27 C. The base sink carries 70.6 LSB (the DAC's factor
-0.706 at code 0) and bit k carries 2^k unit sinks, each with its own switch
-in its source, so that every switch sits on a DC node at ground. The units
-are 2 um by 4 um. At 1 um their drains, at ``lgate``, sat 90 mV above the
-diode's, and the DIBL put 10% more current in each unit; at 4 um the DAC
-gives 4.5% more than its design current at code 63 (tt, 27 C).
+0.706 at code 0). Bit k carries 2^k unit sinks whose sources meet at one
+node, and 2^k switches take that node to ground, so that every switch sits on
+a DC node at ground. The units are 2 um by 4 um. At 1 um their drains, at
+``lgate``, sat 90 mV above the diode's, and the DIBL put 10% more current in
+each unit; at 4 um the DAC gives 4.5% more than its design current at code 63
+(tt, 27 C).
+
+In the netlist each bit is one unit and one switch of the kit's
+``sg13_lv_nmos`` with m=2^k, which the model simulates as 2^k devices in
+parallel. The repeated units and switches were 126 of the block's 184
+transistors, and device evaluation takes most of each operating point, so
+with one instance a bit the ac bench at tt_0c runs in 25 s instead of 46 s.
+It picks the same codes, with centre frequencies within 5e-8 and loaded Q
+within 5e-6 of the drawing with separate units. The model divides the
+threshold and mobility mismatch of an instance by sqrt(m W L), as for 2^k
+separate units, but draws the width and length mismatch once per instance,
+so for those two terms a bit spreads by sqrt(2^k) times more than separate
+units would. The mismatch runs therefore err towards a wider DAC. Our rule
+against m= covers our own subcircuits, not the kit's device.
 
 Servo
 -----
@@ -209,7 +223,8 @@ code with ``alter`` on the code sources, so it never resets.
 2. It sets a Q ceiling for each Ca code from the centre frequencies just
    found, so that the code's band still meets its neighbours' bands. The
    ceiling is the mean of two adjacent centre frequencies over their
-   difference, taken at the nearer neighbour.
+   difference, taken at the further neighbour, since the band must reach
+   both.
 3. For each Ca code it searches the Rx code from 50 ohm on a window of 15%
    about the centre frequency. Loaded Q rises with the code, while the gain
    and the room under the ceiling fall. The search brackets and bisects the
@@ -222,6 +237,13 @@ code with ``alter`` on the code sources, so it never resets.
    0.25% over 20% each side of the peak. A parabola through the peak
    sample and its neighbours gives fc, and the band edges come from the
    fine sweep, or from the whole one where they lie outside it.
+5. With the codes still held at the corner's temperature, it alters
+   ``vdd`` to 1.08 V, to the corner's supply and to 1.32 V, and the code
+   inputs follow the supply. At each point it reads g with ``in`` open at
+   every Ca code, as the search does, and prints it as ``g_open``. At
+   1.08 V and 1.32 V it also sweeps the fine window about the corner's fc
+   from 50 ohm and prints ``q_loaded_supply`` and ``gain_supply``, with the
+   codes that it holds.
 
 Every search sweep also records the temperature and supply at which its
 operating point was found. Two behavioural sources that are linear in a
@@ -242,8 +264,8 @@ AC figures at schematic level
 
 These figures come from ``signoff sim signoff/bpf.toml ac --schematic`` on
 the netlists and deck committed with this page. The search takes 65 to 69
-sweeps for the eight Ca codes at each process. The six corners took
-7.3 core-minutes of processor time (user and system) in ``signoff sim``.
+sweeps for the eight Ca codes at each process. Its time is given under
+Time below.
 
 =======  ==========  ===========  ==============  ==============  ==========  ===============
 corner   fc lowest   fc highest   inband 1.9 GHz  inband 2.3 GHz  least Q     gain (dB)
@@ -326,6 +348,153 @@ ff_85c   6   63   20   1.912  12.69  -2.64  46   16   1.849  15.07  -1.55
 ff_85c   7   63   16   1.849  11.82  -2.90  54   16   1.821  15.55  -1.81
 =======  ==  ===  ===  =====  =====  =====  ===  ===  =====  =====  =====
 
+Supply points at schematic level
+--------------------------------
+
+Our rows hold loaded Q at 10 or more and gain within 3 dB at 1.08 V and
+1.32 V, and g with ``in`` open between +0.005 and +0.029 at 1.08 V, 1.2 V
+and 1.32 V, all with the trim of 27 C and 1.2 V held. The figures below
+come from ``signoff sim signoff/bpf.toml ac --schematic`` on the netlists
+and deck committed with this page. Each range runs over the eight Ca codes,
+and the count in brackets is of the values outside the row.
+
+=======  =========================  =========================  =========================  ======================  =====================
+corner   g_open at 1.08 V           g_open at 1.2 V            g_open at 1.32 V           Q, gain at 1.08 V       Q, gain at 1.32 V
+=======  =========================  =========================  =========================  ======================  =====================
+tt_0c    +0.0359 to +0.0554 (8)     +0.0200 to +0.0395 (3)     +0.0067 to +0.0262         8.86 (7), -4.00 (3)     12.41, -1.61 to 1.08
+tt_85c   +0.0292 to +0.0489 (8)     +0.0140 to +0.0336 (1)     +0.0013 to +0.0208 (4)     9.69 (1), -3.71 (3)     13.75, -1.12 to 1.68
+ss_0c    +0.0378 to +0.0542 (8)     +0.0200 to +0.0369 (2)     +0.0052 to +0.0226         8.52 (7), -4.06 (3)     12.72, -1.40 to 1.12
+ss_85c   +0.0271 to +0.0448 (3)     +0.0110 to +0.0284         -0.0026 to +0.0148 (6)     9.88 (2), -3.53 (2)     14.96, -0.56 to 2.05
+ff_0c    +0.0335 to +0.0499 (8)     +0.0189 to +0.0353 (2)     +0.0066 to +0.0230         9.73 (4), -3.78 (3)     13.89, -1.31 to 1.13
+ff_85c   +0.0351 to +0.0518 (8)     +0.0208 to +0.0372 (2)     +0.0086 to +0.0248         9.83 (2), -4.14 (3)     13.80, -1.63 to 0.81
+=======  =========================  =========================  =========================  ======================  =====================
+
+The Q and gain columns give the least loaded Q and the least gain in dB.
+g falls by 0.11 to 0.14 for each volt of ``vdd`` at every code, because the
+rail follows the supply (``vddf_line``). At 1.08 V the tank is too damped,
+so loaded Q and gain miss at 23 and 17 of 96 values, and at 1.32 V g
+reaches -0.0026 at ss_85c, Ca code 3, a tank that oscillates with ``in``
+open while the rows of loaded Q and gain still hold there. At 1.2 V the
+values that lie above the window belong to Ca codes 5 to 7, whose Q codes
+sit at the top of the DAC. All three rows stay open on ``signoff/pending``.
+
+Two readings back the g figure. On the ideal tank of the tests it matches
+the tank's own g within 5%, and a tank at 0.0001 past either end of the
+window reads outside it in both directions of its supply
+(``tests/test_ac_bench.py``). On the block at tt, 27 C and Ca code 0, 1 / Q
+of the half-power band of the impedance at ``out`` with ``in`` open agrees
+with ``g_open`` within 2%. The estimate (1 - G cos phi) / Q from the
+driven transfer reads about a third of ``g_open`` there (0.0064 against
+0.0200 at tt_0c), because it gives the tank without its input branch. The
+admittance at ``out`` with ``in`` grounded, less the branch's short-circuit
+admittance, gives the same 0.0064. With ``in`` open, the branch from
+``out`` through Cin and the Rx ladder to the capacitance at ``in`` adds
+about 0.014 of loss, and ``g_open`` holds it. The test that holds
+``g_open`` to the estimate stays a listed miss, and a second test holds the
+tank without its branch to it.
+
+Mismatch at schematic level
+---------------------------
+
+The mc bench (``benches/mc.sp``) trims each mismatch sample as a tester
+would, at 27 C and 1.2 V, but only at the middle Ca code 4. It finds the Q
+codes of Ca codes 3 and 4 and 5, so that code 4 gets the same Q ceiling as
+in the ac bench, and then the Rx code of code 4 alone. With the codes held
+at the corner it prints fc, loaded Q, gain, g with ``in`` open and the
+distance of ``vddf`` from the design's level at the run's temperature.
+signoff runs the 30 samples at tt_0c, its first typical corner. The mc
+bench is generated by ``armgyrator bench mc`` from the same template
+macros as the ac bench.
+
+The figures below come from ``signoff sim signoff/bpf.toml mc --schematic
+--samples 30`` on commit 7e97621, which took 3.3 core-minutes.
+
+==============  =================  ==========  ==============
+figure          30 samples         row         outside
+==============  =================  ==========  ==============
+fc (GHz)        1.7587 to 1.8185   stretch     sigma/mean 1.06% against 1%
+loaded Q        10.71 to 12.13     10 or more  none
+gain (dB)       -2.20 to -0.36     within 3    none
+g_open          0.0188 to 0.0339   0.005 to    7
+                                   0.029
+vddf (mV)       -30.6 to +28.1     within 15   9
+==============  =================  ==========  ==============
+
+23 of the 30 samples take Q code 63, the top of the DAC, and all seven
+samples whose g lies above the window are among them, so the DAC's range
+does not cover the mismatch of g (finding R31). ``vddf`` spreads with a
+sigma of 13.3 mV, while the nominal die sits 1.5 mV below the design's
+level, and the block has no trim of the rail's level (finding R29). On
+sample 1 the mc bench picks the same Q and Rx codes at Ca code 4 as the ac
+bench, and on the nominal die its fc lies within 0.2% of the ac bench's
+(``tests/test_mc_bench.py``).
+
+The kit's mismatch sections draw each device of the block. One sample's
+draw depends on the order of the instances in the netlist, so the samples
+of this table differ from those of an earlier draw with the Q DAC's units
+drawn one by one and without the Q ceiling, which read 10 of 30 outside in
+``vddf`` and 8 in g.
+
+Crossings
+---------
+
+The specification's corners tie the passives to the transistors. We ran
+six more corners once, outside CI, with ``signoff sim
+doc/studies/crossings.toml ac --schematic`` and the same for ``line``, on
+commit 8b3fdd8. Four cross the passives against the transistors (ss with bcs
+resistors and capacitors, ff with wcs) at 0 C and 85 C and 1.2 V, and two
+put ss with wcs passives at 0 C and ff with bcs passives at 85 C on a
+1.08 V supply. At each the ac bench trims at 27 C and 1.2 V and holds the
+codes. The Q DAC was drawn with separate units in that commit, which gives
+the same codes and the same figures to seven digits. The six ac runs took
+10.2 core-minutes.
+
+===========  =========  ==========  ===========  ===========  =======  ===============
+corner       fc lowest  fc highest  inband 1.9   inband 2.3   least Q  gain (dB)
+===========  =========  ==========  ===========  ===========  =======  ===============
+ss_bcs_0c    1.764      2.500       76.2         60.2         10.66    -2.91 to -0.58
+ss_bcs_85c   1.794      2.510       40.4         31.4         11.91    -2.36 to 0.23
+ff_wcs_0c    1.492      2.125       33.5         -73.0        10.77    -2.39 to -0.35
+ff_wcs_85c   1.508      2.122       25.8         -79.7        11.15    -2.55 to -0.40
+ss_0c_1v08   1.388      2.038       81.6         -137.8       8.52     -4.06 to -1.67
+ff_85c_1v08  1.804      2.493       56.7         76.7         9.83     -4.14 to -1.77
+===========  =========  ==========  ===========  ===========  =======  ===============
+
+With the codes held, the same runs give the following at the ends of the
+supply, with g taken with ``in`` open. At the 1.08 V corners the corner's
+own supply takes the place of 1.2 V.
+
+===========  ===========  ==============  ===========  ==============  =================  ================  =================  =====
+corner       Q at 1.08 V  gain at 1.08 V  Q at 1.32 V  gain at 1.32 V  g at 1.08 V        g at 1.2 V        g at 1.32 V        line
+===========  ===========  ==============  ===========  ==============  =================  ================  =================  =====
+ss_bcs_0c    8.81         -4.22 to -2.10  12.90        -1.55 to 1.08   0.0391 to 0.0593   0.0211 to 0.0413  0.0062 to 0.0266   63.0
+ss_bcs_85c   9.74         -3.80 to -1.49  14.55        -0.87 to 2.07   0.0300 to 0.0510   0.0133 to 0.0339  -0.0004 to 0.0198  70.2
+ff_wcs_0c    9.08         -3.59 to -1.54  12.78        -1.15 to 0.87   0.0331 to 0.0455   0.0189 to 0.0314  0.0068 to 0.0195   49.5
+ff_wcs_85c   9.46         -3.80 to -1.60  13.15        -1.27 to 0.84   0.0323 to 0.0458   0.0183 to 0.0317  0.0064 to 0.0197   53.9
+ss_0c_1v08   8.52         -4.06 to -1.67  12.72        -1.40 to 1.12   0.0378 to 0.0542                     0.0052 to 0.0226   59.4
+ff_85c_1v08  9.83         -4.13 to -1.77  13.80        -1.63 to 0.81   0.0351 to 0.0518                     0.0086 to 0.0248   57.3
+===========  ===========  ==============  ===========  ==============  =================  ================  =================  =====
+
+Frequencies are in GHz and in-band depths in MHz. Q is the least loaded Q
+and gain the range in dB over the eight Ca codes, and the line column is
+the line bench's movement of ``vddf`` in mV from 1.08 V to 1.32 V.
+
+The top of the band follows the passives. With wcs passives the fast
+transistors reach only 2.12 GHz, and 2.3 GHz lies 73 to 80 MHz outside
+the band, while with bcs passives the slow transistors reach 2.50 GHz.
+At 1.2 V the crossed corners hold loaded Q and gain at every code. At
+1.08 V each of them misses loaded Q at one to eight codes and gain at two
+or three, and each has at least one case that fails where the
+specification's corner of the same process holds. With bcs passives the
+slow die chooses Q code 63 at every Ca code, so g with ``in`` open stays
+above its aim and reaches 0.0413 at 1.2 V, and at ss_bcs_85c and 1.32 V
+it falls to -0.0004 at Ca codes 1 and 2. The two 1.08 V corners read the
+same as the ac bench's 1.08 V points at ss_0c and ff_85c, within 0.01 in
+Q and 0.01 dB in gain, so the rows ``q_loaded_supply`` and
+``gain_supply`` already hold those cases. No row holds the crossed
+passives in CI, and the pending item ``armgyrator:crossings`` lists what
+fails there.
+
 Faults of the ac bench
 ----------------------
 
@@ -399,9 +568,10 @@ is what a quiet die chooses, and measures ``out`` against the block's
 ``vss``, because against the package ground it would carry the ground
 bounce itself and cap the ratio near 6 dB.
 
-The figures below come from ``signoff run signoff/bpf.toml`` on the
-netlists and benches committed with this page. Each is the worst over its
-cases at the corner.
+The figures below come from ``signoff run signoff/bpf.toml`` on commit
+b7b9671. The run in CI on commit 501a01e, after the Q DAC was drawn with
+one instance a bit, gave the same worst figure for each row. Each is the
+worst over its cases at the corner.
 
 =======  ========  ========  =====  =======  =======  ======  ======  ======  ========
 corner   kick      kick      start  ldo pm   servo    psrr    psrr    aggr.   bounce
@@ -443,13 +613,16 @@ All these rows stay open on ``signoff/pending``, the passing ones because
 the block is not laid out.
 
 The pole-zero analysis does not run on the whole block. The bench takes
-the power-up codes first, because they need no search. At every corner
-ngspice returns 16 to 105 poles for the first case, none of them the tank's
-pair near 1.3e10 1/s and most with an imaginary part of exactly 1e8 1/s,
-which are the search's own starting points. The deck counts such a list as
-failing, since it holds no pole in the band of the g sweep. On the second
-case ngspice gives up after 637 to 2662 trials and stops with "Internal
-Error: incomplete CKTunsetup()", so no run gives a value. The study deck
+the power-up codes first, because they need no search. In the CI run on
+commit 501a01e, ngspice returned 16 to 89 poles for the first case at five
+corners, none of them the tank's pair near 1.3e10 1/s, and the deck counts
+such a list as failing, since it holds no pole in the band of the g sweep.
+At tt_0c it returned 875 poles, 840 of them with a positive real part,
+which neither the kick bench nor any AC sweep shows. ngspice then gives up
+on the second case after 566 to 2211 trials at five corners and stops at
+every corner with "Internal Error: incomplete CKTunsetup()", so no run
+gives a value. On commit b7b9671, with the Q DAC's units drawn one by one,
+the first case gave 16 to 105 poles at every corner. The study deck
 ``doc/studies/pz_one_transistor.sp`` (run by ``doc/studies/run``) puts the
 dominant pole of one lv NMOS at -2.058e9 1/s, where its AC sweep has the
 -3 dB edge at 2.032e9 rad/s, so the kit's OSDI models are not the cause.
@@ -483,22 +656,28 @@ starts from leakage the same way is not shown here.
 Time
 ----
 
-The op and line benches run the six corners in a few seconds. The core
-time of each bench over the six corners, user and system time of
-``signoff sim`` with one thread a run, is below.
+The core time of each bench over the six corners is below, as user and
+system time of ``signoff sim signoff/bpf.toml BENCH --schematic -j 3`` with
+one thread a run, on commit d001aa2, and for the mc bench its 30 samples
+on commit 7e97621. The earlier column is the same
+measure before the Q DAC was drawn with one instance a bit and before the
+ac bench gained its supply points.
 
-===========  =============
-bench        core-minutes
-===========  =============
-op           0.10
-line         0.17
-ac           7.3
-pz           0.3
-kick         16.4
-psrr         7.1
-aggressor    14.9
-startup      1.3
-loops        1.0
-===========  =============
+===========  =============  =======
+bench        core-minutes   earlier
+===========  =============  =======
+op           0.08           0.10
+line         0.15           0.17
+ac           4.4            7.3
+pz           0.34           0.3
+kick         6.5            16.4
+psrr         2.9            7.1
+aggressor    6.4            14.9
+startup      0.68           1.3
+loops        0.46           1.0
+mc           3.3            new
+===========  =============  =======
 
-Each bench with the trim search spends about 35 s a corner on the search.
+Each operating point of the block costs about 0.2 s at tt_0c, nearly all
+of it in the models of the devices, which puts the trim search's 65 to 69
+sweeps at about 14 s a corner.

@@ -454,3 +454,60 @@ plan at the same review found R25.
        (``tests/test_sizer.py``). The check in ngspice trims toward the
        same aims, and so does the ac bench at every process, from the aims
        in ``design/bpf.json``.
+
+Review of the block at schematic level
+--------------------------------------
+
+A review of the block at schematic level, with the trim of 27 C and 1.2 V
+held, found R26 to R31. R27 and R28 (the top of the band with slow
+passives and the frequency trim) and R29 and R30 (the bandgap reference)
+are carried here with the parts that cover them, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - Rows of Q and gain at 1.08 V and 1.32 V pass a tank that oscillates
+       with ``in`` open. At ss_85c and 1.32 V one code read +2.06 dB at Q
+       20.26 and 16 degrees, which by (1 - G cos phi) / Q gives g of about
+       -0.015, and every corner had such a code at 1.32 V.
+     - serious
+     - The ac deck prints ``g_open``, the signed g from Re(Y) at ``out``
+       with ``in`` open, for every Ca code at 1.08 V, 1.2 V and 1.32 V with
+       the codes held, and a row of our own holds it between +0.005 and
+       +0.029. The supply points are altered inside the one deck.
+     - Our rows ``g_open``, ``q_loaded_supply`` and ``gain_supply`` of the
+       ac bench at all six corners through ``signoff run``. Measured
+       directly, g at 1.32 V reads -0.0026 at ss_85c and +0.0013 to
+       +0.0086 at the other corners. The estimate gives the tank without
+       its input branch, and with ``in`` open the branch adds about 0.014
+       of loss (``doc/bpf.rst``). The
+       rows miss at schematic level and stay open on ``signoff/pending``.
+       ``tests/test_ac_bench.py`` holds ``g_open`` to the ideal tank, to
+       each end of its window in both directions of the supply, and to the
+       impedance with ``in`` open on the block.
+   * - R31
+     - With 30 fixed-seed mismatch samples at tt_0c, each trimmed at 27 C
+       and 1.2 V, 14 samples missed loaded Q or gain (Q 8.69 and gain
+       -3.54 dB at worst), because the Q codes of the nominal die already
+       reach the top of the DAC from Ca code 4 up. fc spread by 1.17% at Ca
+       code 4 against the 1% stretch row.
+     - serious
+     - The mc bench trims each sample and holds loaded Q, gain, g with
+       ``in`` open and ``vddf`` of the middle code on every sample by rows
+       of our own, and the sizer sizes the Q DAC's range for three sigma
+       of the mismatch of g at 27 C.
+     - The mc bench (``benches/mc.sp``) and our rows ``q_loaded_mc``,
+       ``gain_mc``, ``g_open_mc`` and ``vddf_mc`` over 30 samples through
+       ``signoff run``, with the stretch row ``fc_spread``. At Ca code 4
+       loaded Q and gain hold on every sample, g lies above the window on
+       7 samples, all at Q code 63, ``vddf`` lies more than 15 mV from its
+       level on 9, and fc spreads by 1.06% (``doc/bpf.rst``). The misses
+       stay open on ``signoff/pending``. The sizer's rows for the DAC's
+       range are not built yet (``armgyrator:sizer``).

@@ -17,7 +17,8 @@ committed design does not yet meet its rows over the band. Every cell of the
 block is rendered from that design, and its benches run at schematic level
 (`doc/bpf.rst`). The op and line benches give the supply current and the
 rail's line regulation, and the ac bench trims each die at 27 C and 1.2 V
-and holds the codes at every corner. The pz, kick, startup, loops, psrr and
+and holds the codes at every corner and at 1.08 V and 1.32 V. The mc bench
+trims 30 mismatch samples one by one. The pz, kick, startup, loops, psrr and
 aggressor benches hold the block's stability and supply rejection. Only the
 gyrator is laid out (`doc/gyrator.rst`). The rest of the layout and the LNA
 come next.
@@ -60,7 +61,7 @@ the project never edits.
 | command | does |
 |---|---|
 | `armgyrator netlist bpf [--into DIR]` | writes `netlist/CELL.spice` for every cell of the block from `design/bpf.json` |
-| `armgyrator bench BENCH [--into DIR]` | writes `benches/BENCH.sp` for ac, pz, kick, psrr, aggressor and loops, each with the trim search from the aims and trim table of `design/bpf.json` that it needs |
+| `armgyrator bench BENCH [--into DIR]` | writes `benches/BENCH.sp` for ac, mc, pz, kick, psrr, aggressor and loops, each with the trim search from the aims and trim table of `design/bpf.json` that it needs |
 | `armgyrator layout CELL` | writes `build/layout/CELL.tcl` and `build/gds/CELL.gds` from the cell's sizes in `design/bpf.json` (the gyrator only) |
 | `armgyrator tables [-j N]` | writes `tables/sg13_lv_nmos.npz` and `tables/sg13_lv_pmos.npz` for every corner |
 | `armgyrator tables --check [-j N]` | prints how far the tables lie from a separate `.op` at each corner |
