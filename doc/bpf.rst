@@ -282,6 +282,9 @@ Frequencies are in GHz and in-band depths in MHz. The top of the band
 misses 2.3 GHz at ss by about 0.2 GHz, and with it the in-band row at
 2.3 GHz, both open on ``signoff/pending``. The other rows hold at all six
 corners, and the rows ``trim_temp`` and ``trim_vdd`` read 27 C and 1.2 V.
+These figures hold at schematic level only, and with the gyrator's
+extracted layout in place of its schematic the block misses loaded Q, gain
+and the top of the band at every corner.
 
 The codes chosen at 27 C are the same at both temperatures of a process.
 The Q code runs into the top of the DAC (63) from Ca code 4 up at every
@@ -549,7 +552,13 @@ bench          what it does                                                  fig
 ``aggressor``  the block's pins behind 1 nH and 0.1 ohm each, with 16        ``rejection_db``
                sg13g2_inv_4 in a chain on the same die nets clocked at
                100 MHz; bounce between the pins over the disturbance at
-               ``out`` against the block's ``vss``, at every Ca code
+               ``out`` against the block's ``vss``, at every Ca code. The
+               code inputs are held at quiet sources on the die's ground,
+               and the 50 ohm source sits on the die's ground, as the
+               on-die LNA will. With the code inputs at the die's ``vdd``,
+               more Ca codes miss 20 dB at ff_0c. A source on the board
+               behind its own bond wire is not covered, because the ground
+               bounce then enters at ``in``.
 =============  ============================================================  ======================
 
 The pz bench reads ngspice's poles against sentinels in the const plot, so
@@ -591,22 +600,24 @@ power-up state is the most damped one, as it should be. The regulator's
 margin is worst at power-up and misses 45 degrees only at ff_0c, where its
 loop crosses unity at 4.9 MHz. Its other corners cross at 2.5 to 4.7 MHz.
 
-The servo's loop has no margin at any corner. It crosses unity at 21 to
-46 kHz, about ten times the servo's own unity gain of 2.0 to 4.7 kHz,
-because the Cc path adds its gain K of 8 to 13. The sizer's damping rule,
-which bounds the servo's own unity gain at ss_0c, therefore does not bound
-this loop. The startup bench shows the same thing in the time domain. At
-ff_0c the servo's error swings by 105 mV peak to peak at about 40 kHz for as
-long as the transient runs, at tt_0c by 18 mV after the fast ramp, and
-elsewhere by less than 0.2 mV. idd averages out, so the startup row still
-holds.
+The servo's loop is unstable. Its margin is below zero at tt_0c, ff_0c and
+ff_85c, and at ff_0c it oscillates without decaying, so the block has poles
+in the right half-plane. At the other three corners its worst margin is
+1.42 to 5.49 degrees. It crosses unity at 21 to 46 kHz, about ten times the
+servo's own unity gain of 2.0 to 4.7 kHz, because the Cc path adds its gain
+K of 8 to 13. The sizer's damping rule, which bounds the servo's own unity
+gain at ss_0c, therefore does not bound this loop. The startup bench shows
+the same thing in the time domain. At ff_0c the servo's error oscillates
+with 105 mV peak to peak at about 40 kHz for as long as the transient runs.
+At tt_0c it swings by 18 mV after the fast ramp, and elsewhere by less than
+0.2 mV. idd averages out, so the startup row still holds.
 
 The rejection at fc misses by about 10 dB at every corner, and the low band
 misses by 1.3 to 1.6 dB at 2.4 MHz to 3.8 MHz, close to the regulator's
 unity gain of 2.5 MHz to 4.9 MHz.
-Of the 48 aggressor values only Ca code 0 at ff_0c misses, at 19.65 dB, with
-5.03 mV at ``out`` against 48.3 mV of bounce. The bounce at ff is 44 to
-49 mV against 33 to 37 mV at tt and ss.
+With the code inputs on quiet sources, only Ca code 0 at ff_0c misses of the
+48 aggressor values, at 19.65 dB, with 5.03 mV at ``out`` against 48.3 mV of
+bounce. The bounce at ff is 44 to 49 mV against 33 to 37 mV at tt and ss.
 
 All these rows stay open on ``signoff/pending``, the passing ones because
 the block is not laid out.

@@ -179,7 +179,10 @@ faults prove that these checks catch what they are for.
 ``tests/faults/rf_short_lvs.patch`` shorts the whole of Rf from ``n2`` to
 ``nfb`` with Metal1, and ``tests/faults/guard_ring_deleted.patch`` leaves
 the ring out. The cell has no bench of its own yet, so no spec row is
-measured on it.
+measured on it. With this cell's extracted layout in place of its schematic
+and every other cell at schematic level, the block misses loaded Q, gain and
+the top of the band at every corner, with the Q code at the top of the DAC
+at every Ca code.
 
 The results below come from ``signoff run signoff/bpf.toml --only drc,lvs``,
 ``make check-guard`` and ``signoff run signoff/bpf.toml --only faults`` on
