@@ -637,10 +637,10 @@ the first case gave 16 to 105 poles at every corner. The study deck
 dominant pole of one lv NMOS at -2.058e9 1/s, where its AC sweep has the
 -3 dB edge at 2.032e9 rad/s, so the kit's OSDI models are not the cause.
 The ngspice manual warns that the search can fail or become lost on large
-circuits. The row stays
-open with a reason that starts with 'tool:', and the kick bench stands in.
-It covers the tank at every code with both trims, but not the servo's
-loop, whose margin the loops bench shows.
+circuits. The row stays open on the design's miss, the servo's unstable
+loop, and for the tank the kick bench stands in. It covers the tank at every
+code with both trims, but not the servo's loop, whose margin the loops bench
+shows.
 
 Start-up
 --------

@@ -88,11 +88,12 @@ First review
      - The power-up state is the most damped one, and the sizer aims for g
        between +0.005 and +0.029.
      - Spec ``rhp_poles`` through the pz bench at the chosen and power-up
-       codes. ngspice's ``.pz`` cannot serve the whole block, so that row
-       stays open with a 'tool:' reason, and the kick bench stands in. It
-       kicks every Ca code with the chosen codes and with the power-up codes
-       and ``in`` open, where the ringing decays to 2e-4 of itself or less
-       over 30 ns at every corner (``doc/bpf.rst``).
+       codes. The row stays open, because the servo's loop is unstable
+       (R7). ngspice's ``.pz`` cannot serve the whole block, so for the
+       tank the kick bench stands in. It kicks every Ca code with the
+       chosen codes and with the power-up codes and ``in`` open, where the
+       ringing decays to 2e-4 of itself or less over 30 ns at every corner
+       (``doc/bpf.rst``).
    * - R7
      - The servo and the Cc path form a second loop with a damping of 0.06
        when both corners sit near 100 kHz.
@@ -104,8 +105,9 @@ First review
        corners against our own row ``servo_pm`` of 45, so the case occurs
        in the block. The loop crosses unity at 21 to 46 kHz, ten times the
        servo's own unity gain, and the sizer's rule does not bound it. The
-       startup bench reads idd after 3 ms and sees the servo's error ring
-       by 105 mV at ff_0c. Both rows stay open on ``signoff/pending``.
+       startup bench reads idd after 3 ms and sees the servo's error
+       oscillate by 105 mV at ff_0c for as long as the transient runs.
+       Both rows stay open on ``signoff/pending``.
    * - R8
      - Shorting Rf moves the codes to 4 to 5 GHz with Q near 1, so the
        band-edge measures fail and the fault run would crash rather than

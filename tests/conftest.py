@@ -18,8 +18,8 @@ def armgyrator():
     command = Path(sys.executable).with_name("armgyrator")
     assert command.is_file(), f"armgyrator is not installed next to {sys.executable}"
 
-    # The time-out only guards against a hung command. The smallest sizer run of the tests takes
-    # about 300 s on a slow host, so the guard sits well above it and host speed decides no test.
+    # Guard against a hung command only. The smallest sizer run of the tests takes 305 s on a
+    # slow host, so the guard sits well above it.
     def run(*arguments, cwd):
         return subprocess.run([str(command), *arguments], cwd=cwd, capture_output=True,
                               text=True, timeout=1200, stdin=subprocess.DEVNULL)
